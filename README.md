@@ -1,0 +1,41 @@
+# ibdual
+
+ibdual is a library of hardened voter and register cells for the IHP SG13G2 process, and the product block that uses them, a 16-bit self-voting DMR register slice for the configuration registers of a space payload controller. The cells are drawn by KLayout Python scripts from one rule table, checked with the kit's DRC and LVS decks, characterised with ngspice on their extracted netlists, and placed in rows of their own beside the kit's `sg13g2_stdcell` cells.
+
+This release holds the cell template, `ibdual_inv_1` and `ibdual_tap_1`. The voters, the hardened flip-flop, the guard gates and the slice follow. What is not built or not met yet is listed in `signoff/pending`.
+
+## Set-up
+
+Two commands do all the work from a clean clone:
+
+| command | what it does |
+|---|---|
+| `make` | builds every view of every cell under `build/`: GDS, LEF, extracted netlists, Liberty at both corners and Verilog |
+| `make test` | runs the tests and then the whole sign-off run, `signoff run signoff/ibdual.toml` |
+
+`make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones, for a commit. `.ci/run` installs what the tests use and runs `make test`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| IHP SG13G2 kit under `$PDK_ROOT` | rule deck values, device models, Magic set-up |
+| KLayout Python module (`klayout`) | layout scripts |
+| Magic | LEF abstracts |
+| ngspice | characterisation |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, Liberty and arcs, spec rows, faults |
+| pytest | tests of the project's own code |
+
+`signoff` is a tool that the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list, which is not a sign-off, and no release is cut while `signoff/pending` holds a row.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `rules/` | the rule table, `sg13g2.toml` |
+| `ibdual/` | Python package: rule table loader, cell template, characteriser, Liberty and Verilog writers |
+| `layout/`, `cdl/`, `lef/`, `lib/`, `verilog/` | cell views |
+| `flow/` | Magic script for LEF |
+| `signoff/` | sign-off configuration, the specification's locked limits, pending list |
+| `tests/` | pytest, with own inputs in `tests/cases/` |
+| `doc/` | reference manual in reStructuredText |
