@@ -1,0 +1,231 @@
+Design review findings
+======================
+
+The plan was reviewed in one round against the requirements. Each finding is
+listed below with the test or run in this repository that is to check it, and
+with whether that test or run exists yet. The figures in the failing cases come
+from the kit's rule values and from short OpenSTA, OpenROAD, Yosys and
+schematic-level ngspice runs made for the review, not from the cells of this
+library.
+
+Only the template, ``ibdual_inv_1`` and ``ibdual_tap_1`` are built so far.
+Their signoff checks run in CI (drc, abutment, lvs, pex, lef, original, logic,
+liberty, arcs and rebuilt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 22 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR1
+     - A single transient on the one ``rst_n`` net can hold it low long
+       enough to reset all three flip-flops of every bit, and no vote brings
+       the value back. A guard gate on the net passes a 1.0 ns pulse whole.
+     - high
+     - Reset is redundant like the data. ``rst_n_a``, ``rst_n_b`` and their
+       self-voted copy for C each drive a tree of their own.
+     - The injection list pulses the reset net of each copy with slow and
+       fast SDF.
+     - Not built yet (slice and injection test).
+   * - DR2
+     - Flip-flops A, B and C of a bit share one clock leaf. A strike on it
+       shortly after a write edge gives a second edge while every D input
+       still shows the old value, and the write is lost.
+     - high
+     - Clock is redundant. ``clk_a``, ``clk_b`` and their self-voted copy for
+       C each drive a tree of their own.
+     - Injection of an extra edge on the clock leaves of each copy, 0.3 ns
+       to 1.2 ns after a write edge.
+     - Not built yet (slice and injection test).
+   * - DR3
+     - Side strips 0.30 um wide leave 0.18 um of Activ space (Act_b 0.21 um)
+       and 0.12 um of pSD space (pSD_b 0.31 um) across one empty site.
+       Abutted cells pass, but a routed block with a free site fails DRC.
+     - high
+     - Side strips 0.15 um wide (at most 0.27 um), with pSD reaching 0.24 um
+       past each p+ side strip, which is 0.315 um past the cell edge.
+     - Kit DRC on ``ibdual_tap_1`` and ``ibdual_inv_1`` placed 0, 1, 2 and 3
+       sites apart (``tests/cases/gaps.py``), and the DRC of the routed test
+       block.
+     - The template row is built. Activ and pSD are clean across one, two and
+       three empty sites. NW.b fails at a two-site gap and is open as
+       ``miss:dr3_nwell_two_site_gap``. The routed test block is not built
+       yet.
+   * - DR4
+     - OpenROAD takes a guard gate (Z = A) for a buffer. It can remove one
+       before a flip-flop's reset pin, and it treats the two filter widths as
+       interchangeable.
+     - high
+     - ``dont_touch`` on guard gates, voters and ibdual buffers in the flow,
+       ``dont_use`` for the resizer, and a footprint of its own for each
+       filter width.
+     - Instance counts per master are equal in the synthesised and the final
+       netlist.
+     - Not built yet (guard gates and slice flow).
+   * - DR5
+     - The ibdual slice can need more cell area than the kit slice. An
+       ibdual MAJ3 X1 of 10 sites is larger than the kit voter (24.19 um2
+       against 23.59 um2), and tap cells at the ends of ibdual rows would add
+       106 um2 to 126 um2.
+     - high
+     - Blocks place no tap cells. MAJ3 X1 is held within 9 sites and the
+       self-voter X1 within 7 sites.
+     - Slice comparison with an area table per master, and the two cell
+       widths as issue bars.
+     - No tap cells in blocks is the tap policy of the template, because
+       every cell carries its rings. The widths of MAJ3 X1 and the self-voter
+       X1 are later work.
+   * - DR6
+     - CI cannot end within 60 minutes on a 2-core machine. Characterising
+       every point separately and searching Qcrit on every node and state
+       would take more than three core-hours.
+     - high
+     - A budget of about 105 core-minutes, Qcrit in each node's worse state
+       to 0.5 fC, one transient shared by the ``when`` states of a grid point,
+       and secant searches.
+     - ``.ci/run`` prints each stage's wall and CPU time, and a run pinned to
+       two cores is made before an issue closes.
+     - ``.ci/run`` prints each stage's wall and CPU time. The measured times
+       are given in the closing note of the issue, not in this manual.
+   * - DR7
+     - The kit's self-voter is a loop of gates, and OpenSTA cuts it at an arc
+       that depends on instance order. A stage of t_sv can then drop out of
+       the timed path without notice.
+     - medium
+     - The kit mapping instantiates one fixed gate structure, and the SDC
+       disables its feedback arc by name.
+     - ``report_disabled_edges`` lists exactly those arcs, and each o21ai
+       output reaches a flip-flop C.
+     - Not built yet (kit slice).
+   * - DR8
+     - An sv_set bench that hits every state fails a correct C-element. In
+       the held state A = 1, B = 0, Z = 0, a hit on B makes the inputs agree
+       and Z switches by the whole supply, as the scheme intends.
+     - medium
+     - sv_set hits either input in the agreed states (A = B = Z). The
+       datasheet shows the held-state case separately.
+     - sv_set at both corners, with one held-state case printed beside it.
+     - Not built yet (self-voter and sv_set bench).
+   * - DR9
+     - A 200 fC hit on the inner input couples 103 mV to 123 mV into Z at
+       0.2 fF to 1 fF of load, against a 100 mV bound. The result depends on a
+       load that the plan did not state.
+     - medium
+     - The bench drives each input from ``ibdual_inv_1`` and loads Z with the
+       smallest Liberty load and with 5 fF. The worse result counts.
+     - sv_set per input and per load at both corners.
+     - Not built yet (self-voter and sv_set bench).
+   * - DR10
+     - The two MAJ3 voters of a bit share their inputs and are placed about
+       1 um apart. One strike can upset both and load a wrong value into all
+       copies.
+     - medium
+     - Copy A, B and C logic is placed in separate regions, and the spacing
+       script is run on the routed slice.
+     - Spacing report of the routed slice per bit, against
+       ``redundant_node_space``.
+     - Not built yet (slice and spacing script).
+   * - DR11
+     - A guard gate filters high-going and low-going pulses to different
+       widths (384 ps and 434 ps at the typical corner), which one width per
+       corner cannot describe. A swap of A and D moves the A-to-Z delay by
+       only 1.3%, which the arcs check does not catch.
+     - medium
+     - Two Liberty attributes per corner, both shown in the datasheet.
+       ``gg_swap_design`` must fail ``spec:gg300_filter`` with a build that
+       leaves Liberty unchanged.
+     - Filter benches per polarity at both corners, and the two swap faults.
+     - Not built yet (guard gates, filter benches and swap faults).
+   * - DR12
+     - A shorter voter path than the kit's is not assured. The kit's gates
+       give 291 ps (MAJ3) and 316 ps (self-voter) at the slow corner from the
+       kit's Liberty at an 85 ps ramp and 10 fF, while a schematic C-element
+       gave 333 ps, and 553 ps with a stronger keeper.
+     - medium
+     - A voter_speed bench simulates each ibdual voter beside the kit's gates
+       from extracted netlists. The keeper is kept at the least width that
+       holds 5 fC.
+     - voter_speed ratios at the slow corner.
+     - Not built yet (voters and voter_speed bench).
+   * - DR13
+     - The routed test block was to be the hardened slice, which needs the
+       flip-flop and both guard gates, so signoff's routed check would stay
+       open for most of the work. Two steps of the plan each spanned several
+       issues.
+     - medium
+     - A small routed test block in hybrid rows that grows with the library,
+       and the work split into ten steps.
+     - Signoff's routed check from the third step on.
+     - The plan is split into ten steps. The routed test block belongs to the
+       third step and is not built yet, and ``ibdual:routed`` stays on the
+       pending list.
+   * - DR14
+     - A locked pending list admits only the rows it holds, and a row under
+       which nothing fails fails the run. Rows for parts not yet built must
+       therefore be in the lock but not in the project's copy.
+     - medium
+     - The locked list holds every row the project may need. The project
+       carries only failing rows.
+     - ``signoff lock``, and a whole run at each landing ending in PASS or
+       OPEN.
+     - The project carries only failing pending rows. ``signoff run`` ends in
+       OPEN at this step.
+
+For DR3, ``tests/cases/gaps.py`` places ``ibdual_tap_1`` and ``ibdual_inv_1``
+side by side and 1, 2 and 3 empty sites apart. One run of the kit's
+``run_drc.py`` on that arrangement, with its extra rules and without density,
+found one violation. At the
+two-site gap the NWells of the two cells are 0.33 um apart, against NW.b
+(0.62 um NWell space). No symmetric NWell extension can pass every gap,
+because the gap grows in steps of 0.48 um, which is less than 0.62 um. The
+kit's own cells fail in the same way at a two-site gap. A block must
+therefore fill every such gap with a cell that carries NWell (``ibdual_fill``,
+a later cell), and the case stays on the pending list as
+``miss:dr3_nwell_two_site_gap`` until then.
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan against the specification gave four more cases.
+Each concerns a part that is not built yet, so each stands on the pending
+list until its part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - case
+     - status
+   * - A transient on ``clk_a`` or ``clk_b`` at a write edge delays two of
+       the three copies, because the clock self-voter waits for both inputs.
+       If ``we`` falls about 0.4 ns later, the write is lost in copies A and
+       C. The plan constrains W_SET as setup only.
+     - Not built yet, listed as ``miss:review2_clock_edge_write`` (slice and injection test). In the slice, ``d`` and
+       ``we`` must stay valid for W_SET plus the clock skew after the edge,
+       constrained as hold at all three copies. The injection list must delay
+       the ``clk_a`` and ``clk_b`` roots during writes.
+   * - The slice spacing check measures bit cells only. The clock, reset or
+       enable buffers of two copies can be placed side by side and upset by
+       one strike.
+     - Not built yet, listed as ``miss:review2_tree_buffer_spacing``. The slice must place each copy's tree and repair
+       buffers in the region of that copy, and the spacing script must
+       measure them against every cell of the other copies.
+   * - dff_spacing measures only the redundant DICE pairs X0-X2 and X1-X3. A
+       strike on the PMOS drain of one node and the NMOS drain of its
+       neighbour, which hold opposite values, also flips a DICE latch.
+     - Not built yet, listed as ``miss:review2_dice_opposite_pairs``. dff_spacing must include the PMOS-drain to NMOS-drain
+       distance of each adjacent pair that flips the latch, in both stored
+       states. In this template NMOS Activ ends at most 1.45 um above VSS and
+       PMOS Activ starts at least 3.11 um above VSS. A PMOS and an NMOS drain
+       facing each other across the mid strips can therefore be as close as
+       1.66 um, which is less than 2.00 um, and the check is needed.
+   * - The injection test checks held outputs only. A missing W_SET margin or
+       a copy that is never repaired goes unseen.
+     - Not built yet, listed as ``miss:review2_injection_writes``. Every injection must be repeated during writes of both
+       polarities with pulses W_SET wide, and all three flip-flops of each bit
+       must be checked after the next clean edge.

@@ -1,0 +1,285 @@
+Cell template
+=============
+
+Every ibdual row cell is placed on ``ibdual_site``, which is 0.48 um wide and
+5.04 um high. The height is twelve Metal1 tracks of 0.42 um, three more than
+the kit's row, and gives the NMOS and the PMOS region each a closed tap ring.
+A cell is a whole number of sites wide, and every site holds one Metal2 track.
+
+Rule values are held in ``rules/sg13g2.toml``. A row taken from the kit is
+named by the kit's deck key (for example ``Act_b`` or ``NW_e``) and is held at
+or above the deck's value when ``ibdual.rules`` loads the table. A row of the
+template carries a written reason. Every layout script draws its cell through
+``ibdual.template``, which derives the coordinates below from those rows.
+
+Vertical stack
+--------------
+
+Coordinates are cell coordinates in um, with the VSS edge at y = 0 and the
+VDD edge at y = 5.04.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 10 10 42
+
+   * - feature
+     - layer
+     - bottom
+     - top
+     - note
+   * - VSS rail
+     - Metal1
+     - -0.22
+     - 0.22
+     - centred on the edge, as in the kit
+   * - VSS rail tap
+     - Activ, p+
+     - -0.15
+     - 0.15
+     - contacts 0.16 um on every Metal2 column (x = 0.24 + 0.48 k),
+       straddling the edge
+   * - NMOS Activ
+     - Activ, n+
+     - 0.51
+     - 1.45 at most
+     - up to 0.94 um of device width
+   * - NMOS poly contact band
+     - GatPoly
+     - 1.52
+     - 1.82
+     - contacts centred at y = 1.67
+   * - mid p-strip
+     - Activ, p+
+     - 1.89
+     - 2.04
+     - 0.15 um, no contacts
+   * - NWell
+     - NWell
+     - 2.28
+     - 5.43
+     - top 0.39 um past the VDD edge, as the kit draws it
+   * - mid n-strip
+     - Activ, n+
+     - 2.52
+     - 2.67
+     - 0.15 um, no contacts
+   * - PMOS poly contact band
+     - GatPoly
+     - 2.74
+     - 3.04
+     - contacts centred at y = 2.89
+   * - PMOS Activ
+     - Activ, p+
+     - 3.11 at least
+     - 4.53
+     - up to 1.42 um of device width
+   * - VDD rail tap
+     - Activ, n+
+     - 4.89
+     - 5.19
+     - contacts as at VSS
+   * - VDD rail
+     - Metal1
+     - 4.82
+     - 5.26
+     - centred on the edge, as in the kit
+
+NMOS Activ is drawn up from 0.51 um and PMOS Activ down from 4.53 um, and a
+narrower device leaves the room next to its poly contact band free. The mid
+strips carry no contacts. Each is tied to its rail tap through the side
+strips of its ring.
+
+Rings
+-----
+
+The NMOS ring is p+ Activ closed around every NMOS of the cell. It is formed
+by the VSS rail tap, the mid p-strip and two side strips 0.15 um wide, centred
+on the left and right cell edges, which run from the rail tap up to the top
+of the mid p-strip. The PMOS ring is n+ Activ closed in the same way around
+every PMOS, formed by the VDD rail tap, the mid n-strip and two side strips
+from the mid n-strip up to the rail tap.
+
+Poly never crosses a ring strip. Every input therefore has one poly contact in
+the NMOS band and one in the PMOS band, and the two are joined on Metal1.
+
+Implants and well
+-----------------
+
+pSD covers the VSS rail tap band from y = -0.18 to 0.18, which is 0.03 um
+past the tap Activ as in the kit. Along each p+ side strip it reaches 0.315 um
+on both sides of the cell edge, up to y = 2.17. Over the mid p-strip it covers
+a band from 1.86 to 2.17. The band is 0.31 um high, the ``pSD_a`` minimum,
+although the strip under it is only 0.15 um.
+
+A cell with PMOS adds pSD over its PMOS region, from 0.155 um inside each side
+edge and from y = 2.70 to 4.86. The inset keeps the PMOS implants of two
+abutted cells ``pSD_b`` (0.31 um) apart across the n+ side strip.
+
+NWell reaches 0.315 um past each side edge, which is half the n+ side strip
+plus ``NW_e``.
+
+Devices must keep the following distances from a side edge, and
+``ibdual.template`` refuses a device drawn closer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - shape
+     - least distance (um)
+     - set by
+   * - NMOS Activ
+     - 0.495
+     - side pSD (0.315 um) plus ``pSD_d``
+   * - NMOS gate
+     - 0.615
+     - side pSD plus ``pSD_j``
+   * - PMOS Activ
+     - 0.335
+     - PMOS pSD inset (0.155 um) plus ``pSD_c``
+   * - PMOS gate
+     - 0.455
+     - PMOS pSD inset plus ``pSD_i``
+
+Pins and boundary
+-----------------
+
+Pins are drawn on Metal1 only. Each pin is at least 0.21 um wide and holds a
+Via1 on one of the 0.48 um Metal2 columns. Every shape that crosses a cell
+edge is symmetric about that edge, and abutted or flipped neighbours overlap
+exactly.
+
+Rows
+----
+
+Abutted cells share their side strips, and the side pSD and NWell of the two
+cells coincide. Blocks place no tap cells, because every cell carries its
+rings. Abutment of the built cells is checked by signoff's abutment check in
+CI.
+
+In hybrid rows a kit CoreSite row and an ``ibdual_site`` row alternate,
+8.82 um together. The ibdual row shares the rails, the rail taps, the NWell
+past the VDD edge and the pSD at the VSS edge with the kit's cells, because
+these are drawn as the kit draws them. No kit DRC run on hybrid rows has been
+made yet. The first one comes with the routed test block, which is not built.
+
+Gaps between cells are described in Design review findings (DR3). In a kit
+DRC run, gaps of one and three empty sites were clean and a gap of two sites
+failed NW.b. Blocks must therefore fill such gaps with a cell that carries
+NWell.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 6 9 9 54
+
+   * - cell
+     - function
+     - sites
+     - width (um)
+     - area (um2)
+     - devices
+   * - ``ibdual_inv_1``
+     - Y = !A
+     - 4
+     - 1.92
+     - 9.6768
+     - NMOS 0.74/0.13 and PMOS 1.12/0.13 (``sg13_lv_nmos``,
+       ``sg13_lv_pmos``)
+   * - ``ibdual_tap_1``
+     - taps
+     - 2
+     - 0.96
+     - 4.8384
+     - a contacted p+ column (VSS) in the NMOS region and a contacted n+
+       column (VDD) in the PMOS region, no logic
+
+Against the kit's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.4432 um2), the rings
+cost ``ibdual_inv_1`` the extra row height and one site.
+
+``ibdual_tap_1`` is meant for the ends of a row of fill and for signoff, which
+places every row cell between taps for DRC. It has no Liberty, and its Verilog
+is an empty module.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 46 12
+
+   * - view
+     - path
+     - made by
+     - committed
+   * - schematic
+     - ``cdl/CELL.cdl``
+     - by hand
+     - yes
+   * - layout script
+     - ``layout/CELL.py``
+     - by hand, KLayout Python on ``ibdual.template``
+     - yes
+   * - layout
+     - ``build/gds/CELL.gds``
+     - ``make layouts``
+     - no
+   * - LEF
+     - ``lef/CELL.lef``
+     - Magic ``lef write -pinonly`` through ``flow/magic/lef.tcl``
+     - yes
+   * - site LEF
+     - ``lef/ibdual_site.lef``
+     - by hand
+     - yes
+   * - extracted netlist
+     - ``build/extracted/CELL.spice``
+     - ``signoff extract``
+     - no
+   * - Liberty
+     - ``lib/ibdual_CORNER.lib``
+     - ``ibdual.char``
+     - yes
+   * - Verilog
+     - ``verilog/CELL.v``
+     - ``ibdual.verilog``, with the function from ``lib/cells.toml`` and the
+       specify delays from the typical Liberty at the second slew and second
+       load of the grid
+     - yes
+
+``make views`` copies the rebuilt LEF, Liberty and Verilog over the committed
+files, and signoff's rebuilt check holds the two equal.
+
+Characterisation
+----------------
+
+``ibdual.char`` runs ngspice on the extracted netlist with the kit's corner
+models (``cornerMOSlv.lib``) and the kit's ``.spiceinit``, one ngspice thread
+to a run. The input is a straight ramp whose 20% to 80% time is the index
+slew. Delay is measured at 50% and slew from 20% to 80%. The tables use the
+kit's grid of seven slews by seven loads, from 0.0186 ns to 2.5074 ns and from
+0.001 pF to 0.3 pF.
+
+Internal energy is the energy drawn from the supply less leakage. The CV² of
+the load is taken off the rising output edge, where the supply charges it.
+Pin capacitance is the input charge divided by the swing, at the second slew
+and second load of the grid. Leakage is the power drawn from every source,
+including each high input, for each input state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+   * - typ_1p20V_25C
+     - tt
+     - 1.20 V
+     - 25 C
+   * - slow_1p08V_125C
+     - ss
+     - 1.08 V
+     - 125 C
