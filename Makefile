@@ -22,6 +22,9 @@ check-kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@test -f $(MAGICRC) || { echo "$(MAGICRC): the kit's Magic set-up is missing"; exit 1; }
 
+rules/sg13g2.toml lib/cells.toml:
+	@echo "$@ is missing"; exit 1
+
 layouts: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)

@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed in one round against the requirements. Each finding is
-listed below with the test or run in this repository that is to check it, and
-with whether that test or run exists yet. The figures in the failing cases come
+The design review of the plan read it against the requirements in one round.
+Each of its findings is listed below with the test or run in this repository
+that is to check it, and with whether that test or run exists yet. The figures in the failing cases come
 from the kit's rule values and from short OpenSTA, OpenROAD, Yosys and
 schematic-level ngspice runs made for the review, not from the cells of this
 library.

@@ -160,12 +160,16 @@ CI.
 In hybrid rows a kit CoreSite row and an ``ibdual_site`` row alternate,
 8.82 um together. The ibdual row shares the rails, the rail taps, the NWell
 past the VDD edge and the pSD at the VSS edge with the kit's cells, because
-these are drawn as the kit draws them. No kit DRC run on hybrid rows has been
-made yet. The first one comes with the routed test block, which is not built.
+these are drawn as the kit draws them. One run of the kit's ``run_drc.py``,
+with its extra rules and without density, on the rows that
+``tests/cases/hybrid.py`` stacks (a CoreSite row of ``sg13g2_inv_1`` and
+``sg13g2_nand2_1``, a flipped ibdual row sharing its VDD rail, and a CoreSite
+row sharing the ibdual row's VSS rail) found no violation. The routed test
+block, which is not built yet, will repeat this in a placed and routed block.
 
-Gaps between cells are described in Design review findings (DR3). In a kit
-DRC run, gaps of one and three empty sites were clean and a gap of two sites
-failed NW.b. Blocks must therefore fill such gaps with a cell that carries
+Gaps between cells are described in Design review findings (DR3). In one kit
+DRC run on the arrangement of ``tests/cases/gaps.py``, gaps of one and three
+empty sites were clean and a gap of two sites failed NW.b. Blocks must therefore fill such gaps with a cell that carries
 NWell.
 
 Cells

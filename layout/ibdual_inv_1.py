@@ -19,7 +19,8 @@ cell.strap_to_rail(pmos_source, "VDD")
 n_gate = cell.gate("n", 945, nmos, pad_x=600)
 p_gate = cell.gate("p", 945, pmos, pad_x=600)
 
-a = cell.metal(520, n_gate.bottom - 50, 825, p_gate.top + 50)
+endcap = cell.rules.nm("M1_c1")
+a = cell.metal(520, n_gate.bottom - endcap, 825, p_gate.top + endcap)
 y = cell.metal(1095, nmos_drain.bottom, 1305, pmos_drain.top)
 
 cell.pin("A", a)
