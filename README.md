@@ -2,7 +2,7 @@
 
 ibdual is a library of hardened voter and register cells for the IHP SG13G2 process, and the product block that uses them, a 16-bit self-voting DMR register slice for the configuration registers of a space payload controller. The cells are drawn by KLayout Python scripts from one rule table, checked with the kit's DRC and LVS decks, characterised with ngspice on their extracted netlists, and placed in rows of their own beside the kit's `sg13g2_stdcell` cells.
 
-This release holds the cell template, `ibdual_inv_1` and `ibdual_tap_1`. The voters, the hardened flip-flop, the guard gates and the slice follow. What is not built or not met yet is listed in `signoff/pending`.
+The library holds the cell template, `ibdual_inv_1` and `ibdual_tap_1` so far. The voters, the hardened flip-flop, the guard gates and the slice follow. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Set-up
 
