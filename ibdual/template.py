@@ -166,20 +166,28 @@ class Template:
             raise LayoutError(f"{self.name}: PMOS width {width} above the template's {self.pmos_top - self.pmos_bottom}")
         return self.box("Activ", left, self.pmos_top - width, right, self.pmos_top)
 
-    def sd_contacts(self, activ, x):
-        """A column of contacts on a source or drain at x, and the Metal1 that covers it."""
+    def contact_column(self, x, low, high):
+        """As many contacts at x as fit between low and high, centred on the grid, and their Metal1."""
         nm = self.rules.nm
-        size, space, enclosure, endcap = nm("Cnt_a"), nm("Cnt_b"), nm("Cnt_c"), nm("M1_c1")
-        room = activ.top - activ.bottom - 2 * enclosure
-        count = max(1, (room + space) // (size + space))
+        size, space, endcap = nm("Cnt_a"), nm("Cnt_b"), nm("M1_c1")
+        grid = nm("grid")
+        room = high - low
+        count = (room + space) // (size + space)
+        if count < 1:
+            raise LayoutError(f"{self.name}: no room for a contact at {x} between {low} and {high}")
         span = count * size + (count - 1) * space
-        first = activ.bottom + enclosure + (room - span) // 2 + size // 2
-        half = size // 2
-        if x - half - enclosure < activ.left or x + half + enclosure > activ.right:
-            raise LayoutError(f"{self.name}: contact at {x} outside its Activ")
+        first = low + (room - span) // 2 // grid * grid + size // 2
         for index in range(count):
             self.contact(x, first + index * (size + space))
+        half = size // 2
         return Box(x - half, first - half - endcap, x + half, first + (count - 1) * (size + space) + half + endcap)
+
+    def sd_contacts(self, activ, x):
+        """A column of contacts on a source or drain at x, and the Metal1 that covers it."""
+        enclosure, half = self.rules.nm("Cnt_c"), self.rules.nm("Cnt_a") // 2
+        if x - half - enclosure < activ.left or x + half + enclosure > activ.right:
+            raise LayoutError(f"{self.name}: contact at {x} outside its Activ")
+        return self.contact_column(x, activ.bottom + enclosure, activ.top - enclosure)
 
     def gate(self, kind, x, activ, pad_x=None):
         """Gate poly at x across activ, out to a poly contact at pad_x in the band on the mid-strip side.

@@ -26,10 +26,11 @@ def row(names, y, flipped):
     x = 0
     for name in names:
         cell = layout.cell(name)
-        width = cell.bbox_per_layer(boundary).width()
-        trans = db.Trans(db.Trans.M0, x, y + (cell.bbox_per_layer(boundary).height() if flipped else 0)) if flipped else db.Trans(x, y)
+        frame = cell.bbox_per_layer(boundary)
+        # a flipped row is mirrored about its own middle, so its VDD rail lies at y
+        trans = db.Trans(db.Trans.M0, x, y + frame.height()) if flipped else db.Trans(x, y)
         top.insert(db.CellInstArray(cell.cell_index(), trans))
-        x += width
+        x += frame.width()
     return x
 
 
