@@ -21,6 +21,9 @@ TRAN_STEP_NS = 0.005
 OPTIONS = ".option method=gear reltol=1e-4"
 
 
+KINDS = ("combinational", "self_voter")
+
+
 class CharError(Exception):
     pass
 
@@ -89,11 +92,18 @@ class Cell:
         self.netlist = root / "build" / "extracted" / f"{name}.spice"
         self.ports = spice.read_subckt(self.netlist, name)
         self.function = self.spec["function"]
+        self.kind = self.spec.get("kind", "combinational")
+        if self.kind not in KINDS:
+            raise CharError(f"{cells}: {name} has kind {self.kind!r}, not one of {', '.join(KINDS)}")
+        if self.kind == "self_voter" and len(self.inputs) != 2:
+            raise CharError(f"{cells}: the self-voter {name} needs exactly two inputs")
         for output in self.outputs:
             if output not in self.function:
                 raise CharError(f"{cells}: {name} has no function for {output}")
 
     def arcs(self):
+        if self.kind == "self_voter":
+            return [(output, pin, {}, "positive_unate") for output in self.outputs for pin in self.inputs]
         return arcs(self.function, self.inputs, self.outputs)
 
 
@@ -112,38 +122,59 @@ def arcs(function, inputs, outputs):
     return found
 
 
-def arc_deck(cell, conditions, output, pin, state, sense, slew):
-    vdd = conditions["vdd"]
+def stimulus(cell, pin, state, slew, vdd):
+    """Source lines and the two measured edge times of pin, in ns.
+
+    A combinational arc toggles pin with the side state held. A self-voter's
+    other input moves first each time, so that pin is the late input that
+    switches the output."""
     ramp = slew * RAMP_PER_SLEW
     window = ramp + SETTLE_NS + SETTLE_NS_PER_PF * max(liberty.LOADS)
-    first, second = START_NS, START_NS + window
+    if cell.kind == "self_voter":
+        other = next(name for name in cell.inputs if name != pin)
+        times = [START_NS + index * window for index in range(4)]
+        first, second = times[1], times[3]
+        lines = [f"v{other} {other} 0 {ramp_pwl(vdd, ramp, times[0], times[2])}",
+                 f"vin {pin} 0 {ramp_pwl(vdd, ramp, first, second)}"]
+    else:
+        first, second = START_NS, START_NS + window
+        lines = [f"vin {pin} 0 {ramp_pwl(vdd, ramp, first, second)}"]
+        lines += [f"v{other} {other} 0 {vdd if value else 0}" for other, value in state.items()]
+    return lines, first, second, window
+
+
+def ramp_pwl(vdd, ramp, rise, fall):
+    return f"pwl(0 0 {rise}n 0 {rise + ramp}n {vdd} {fall}n {vdd} {fall + ramp}n 0)"
+
+
+def arc_deck(cell, conditions, output, pin, state, sense, slew):
+    vdd = conditions["vdd"]
+    sources, first, second, window = stimulus(cell, pin, state, slew, vdd)
     stop = second + window
     lines = [f"* {cell.name} {pin} to {output}, side state {condition(state) or 'none'}, slew {slew} ns",
              *spice.model_lines(conditions["process"]),
              f".include {cell.netlist}",
              f".temp {conditions['temp']}",
-             f"vvdd VDD 0 {vdd}", "vvss VSS 0 0", OPTIONS,
-             f"vin {pin} 0 pwl(0 0 {first}n 0 {first + ramp}n {vdd} {second}n {vdd} {second + ramp}n 0)"]
-    for other, value in state.items():
-        lines.append(f"v{other} {other} 0 {vdd if value else 0}")
+             f"vvdd VDD 0 {vdd}", "vvss VSS 0 0", OPTIONS, *sources]
     nodes = " ".join(port for port in cell.ports)
     lines += [f"xdut {nodes} {cell.name}", f"cload {output} 0 {liberty.LOADS[0]}p", ".control", "set noaskquit"]
     up, down = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    # each measure starts at its own edge, so a self-voter's held steps before it are skipped
     for index, load in enumerate(liberty.LOADS):
         lines += [f"alter cload = {load}p", f"tran {TRAN_STEP_NS}n {stop}n"]
         lines += [
-            f"meas tran d1 trig v({pin}) val={half} rise=1 targ v({output}) val={half} {up}=1",
-            f"meas tran d2 trig v({pin}) val={half} fall=1 targ v({output}) val={half} {down}=1",
-            f"meas tran s1 trig v({output}) val={low if up == 'rise' else high} {up}=1 "
-            f"targ v({output}) val={high if up == 'rise' else low} {up}=1",
-            f"meas tran s2 trig v({output}) val={low if down == 'rise' else high} {down}=1 "
-            f"targ v({output}) val={high if down == 'rise' else low} {down}=1",
-            f"meas tran q1 integ i(vvdd) from={first}n to={second}n",
+            f"meas tran d1 trig v({pin}) val={half} td={first}n rise=1 targ v({output}) val={half} td={first}n {up}=1",
+            f"meas tran d2 trig v({pin}) val={half} td={second}n fall=1 targ v({output}) val={half} td={second}n {down}=1",
+            f"meas tran s1 trig v({output}) val={low if up == 'rise' else high} td={first}n {up}=1 "
+            f"targ v({output}) val={high if up == 'rise' else low} td={first}n {up}=1",
+            f"meas tran s2 trig v({output}) val={low if down == 'rise' else high} td={second}n {down}=1 "
+            f"targ v({output}) val={high if down == 'rise' else low} td={second}n {down}=1",
+            f"meas tran q1 integ i(vvdd) from={first}n to={first + window}n",
             f"meas tran q2 integ i(vvdd) from={second}n to={stop}n",
-            f"meas tran c1 integ i(vin) from={first}n to={second}n",
+            f"meas tran c1 integ i(vin) from={first}n to={first + window}n",
             f"meas tran c2 integ i(vin) from={second}n to={stop}n",
-            f"meas tran l1 avg i(vvdd) from={second - 0.2 * window}n to={second}n",
+            f"meas tran l1 avg i(vvdd) from={first + 0.8 * window}n to={first + window}n",
             f"meas tran l2 avg i(vvdd) from={stop - 0.2 * window}n to={stop}n",
         ]
         for name in ("d1", "d2", "s1", "s2", "q1", "q2", "c1", "c2", "l1", "l2"):
@@ -165,6 +196,38 @@ def leakage_deck(cell, conditions):
         # every source counts, so gate leakage drawn from a high input is included
         drawn = " + ".join([f"vvdd#branch * {vdd}"] + [f"v{pin}#branch * {vdd}" for pin, bit in zip(cell.inputs, bits) if bit])
         lines += ["op", f"let leak = -({drawn})", f'echo "RESULT leak_{index} = $&leak"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), states
+
+
+# a self-voter's states, inputs and the output that it holds
+VOTER_STATES = [((0, 0), 0), ((0, 1), 0), ((1, 0), 0), ((1, 1), 1), ((1, 0), 1), ((0, 1), 1)]
+
+
+def voter_leakage_deck(cell, conditions):
+    """One copy of the cell per state, each on its own supply, solved at once.
+
+    A held state is bistable, so its copy's output is set by a nodeset."""
+    vdd = conditions["vdd"]
+    output = cell.outputs[0]
+    lines = [f"* {cell.name} leakage in every state", *spice.model_lines(conditions["process"]),
+             f".include {cell.netlist}", f".temp {conditions['temp']}", "vvss VSS 0 0"]
+    states = []
+    for index, (bits, held) in enumerate(VOTER_STATES):
+        nodes = {"VDD": f"vdd{index}", "VSS": "VSS", output: f"out{index}"}
+        lines.append(f"vvdd{index} vdd{index} 0 {vdd}")
+        for pin, bit in zip(cell.inputs, bits):
+            nodes[pin] = f"{pin}{index}"
+            lines.append(f"v{pin}{index} {pin}{index} 0 {vdd if bit else 0}")
+        lines += [f"xdut{index} {' '.join(nodes[port] for port in cell.ports)} {cell.name}",
+                  f".nodeset v(out{index})={vdd * held}"]
+        states.append((dict(zip(cell.inputs, bits)), held))
+    lines += [".control", "set noaskquit", "op"]
+    for index, (bits, _) in enumerate(VOTER_STATES):
+        drawn = " + ".join([f"vvdd{index}#branch * {vdd}"] +
+                           [f"v{pin}{index}#branch * {vdd}" for pin, bit in zip(cell.inputs, bits) if bit])
+        lines += [f"let leak = -({drawn})", f"let out = v(out{index})",
+                  f'echo "RESULT leak_{index} = $&leak"', f'echo "RESULT out_{index} = $&out"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines), states
 
@@ -209,13 +272,29 @@ def run_leakage(job):
     cell_name, corner_name = job
     cell = Cell(cell_name)
     conditions = corner(corner_name)
-    deck, states = leakage_deck(cell, conditions)
+    what = f"{cell_name} leakage, {corner_name}"
+    if cell.kind == "self_voter":
+        deck, states = voter_leakage_deck(cell, conditions)
+    else:
+        deck, states = leakage_deck(cell, conditions)
     try:
         results = spice.run(deck)
     except spice.SpiceError as error:
-        raise CharError(f"{cell_name} leakage, {corner_name}: {error}") from None
-    return [(condition(dict(zip(cell.inputs, bits))),
-             need(results, f"leak_{index}", f"{cell_name} leakage") * 1e12) for index, bits in enumerate(states)]
+        raise CharError(f"{what}: {error}") from None
+    if cell.kind != "self_voter":
+        return [(condition(dict(zip(cell.inputs, bits))), need(results, f"leak_{index}", what) * 1e12)
+                for index, bits in enumerate(states)]
+    found, output, vdd = [], cell.outputs[0], conditions["vdd"]
+    for index, (inputs, held) in enumerate(states):
+        level = need(results, f"out_{index}", what)
+        if abs(level - vdd * held) > 0.1 * vdd:
+            raise CharError(f"{what}: {output} is {level:.3f} V in state {condition(inputs)}, not {held}")
+        # a held state names the output too, since both levels of it leak differently
+        state = dict(inputs)
+        if len(set(inputs.values())) > 1:
+            state[output] = held
+        found.append((condition(state), need(results, f"leak_{index}", what) * 1e12))
+    return found
 
 
 def key(job):
@@ -269,7 +348,8 @@ def characterise(cell_names, corner_name, jobs):
         if missing:
             raise CharError(f"{cell.name}: input {missing[0]} switches no output")
         inputs = {pin: (sum(rise) / len(rise), sum(fall) / len(fall)) for pin, (rise, fall) in charges.items()}
-        texts.append(liberty.cell(cell.name, cell.area, cell.spec["footprint"], leakage, inputs, outputs))
+        texts.append(liberty.cell(cell.name, cell.area, cell.spec["footprint"], leakage, inputs, outputs,
+                                  cell.spec.get("statetable")))
     return conditions, texts
 
 

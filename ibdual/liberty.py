@@ -79,19 +79,26 @@ def header(name, vdd, temp, comment):
                          max_slew=number(SLEWS[-1]), slews=row(SLEWS), loads=row(LOADS))
 
 
-def cell(name, area, footprint, leakage, inputs, outputs):
+def cell(name, area, footprint, leakage, inputs, outputs, statetable=None):
     """Liberty text of one cell.
 
     leakage: [(when, pW)]; inputs: {pin: (rise_pf, fall_pf)};
     outputs: {pin: {"function", "max_capacitance", "arcs": [arc]}} where an arc holds
     related, sense, when, and 7x7 tables cell_rise, rise_transition, cell_fall,
-    fall_transition, rise_power, fall_power."""
+    fall_transition, rise_power, fall_power. With statetable ({"inputs", "node",
+    "table": [rows]}), the output functions are state functions of its node."""
     text = [f"  cell ({name}) {{", f"    area : {number(area)};", f'    cell_footprint : "{footprint}";']
     text.append(f"    cell_leakage_power : {number(sum(value for _, value in leakage) / len(leakage))};")
     for when, value in leakage:
         text += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
+    if statetable:
+        node, rows = statetable["node"], statetable["table"]
+        text.append(f'    statetable ("{statetable["inputs"]}", "{node}") {{')
+        text.append('      table : "' + ",\\\n               ".join(rows) + '";')
+        text += ["    }", f"    pin ({node}) {{", '      direction : "internal";', f'      internal_node : "{node}";', "    }"]
+    kind = "state_function" if statetable else "function"
     for pin, spec in outputs.items():
-        text += [f"    pin ({pin}) {{", '      direction : "output";', f'      function : "{spec["function"]}";',
+        text += [f"    pin ({pin}) {{", '      direction : "output";', f'      {kind} : "{spec["function"]}";',
                  f"      max_capacitance : {number(spec['max_capacitance'])};"]
         for arc in spec["arcs"]:
             text += ["      timing () {", f'        related_pin : "{arc["related"]}";',
