@@ -251,6 +251,10 @@ class Template:
 
     def pin(self, name, box):
         self.cell.shapes(self.layer["Metal1.pin"]).insert(db.Box(box.left, box.bottom, box.right, box.top))
+        self.label(name, box)
+
+    def label(self, name, box):
+        """A net name on Metal1 with no pin, for benches that probe an inner node."""
         x, y = box.center_x // 5 * 5, box.center_y // 5 * 5
         self.cell.shapes(self.layer["Metal1.text"]).insert(db.Text(name, db.Trans(x, y)))
 
