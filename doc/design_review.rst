@@ -8,9 +8,10 @@ from the kit's rule values and from short OpenSTA, OpenROAD, Yosys and
 schematic-level ngspice runs made for the review, not from the cells of this
 library.
 
-Only the template, ``ibdual_inv_1`` and ``ibdual_tap_1`` are built so far.
-Their signoff checks run in CI (drc, abutment, lvs, pex, lef, original, logic,
-liberty, arcs and rebuilt).
+The template, ``ibdual_inv_1``, ``ibdual_tap_1``, ``ibdual_maj3_1`` and
+``ibdual_sv_1`` are built so far. Their signoff checks run in CI (drc,
+abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, faults and
+rebuilt).
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +79,9 @@ liberty, arcs and rebuilt).
      - Slice comparison with an area table per master, and the two cell
        widths as issue bars.
      - No tap cells in blocks is the tap policy of the template, because
-       every cell carries its rings. The widths of MAJ3 X1 and the self-voter
-       X1 are later work.
+       every cell carries its rings. ``ibdual_maj3_1`` is 9 sites
+       (21.77 um2) and ``ibdual_sv_1`` 7 sites (16.93 um2), as signoff's lef
+       check reads their LEF sizes. The slice comparison is not built yet.
    * - DR6
      - CI cannot end within 60 minutes on a 2-core machine. Characterising
        every point separately and searching Qcrit on every node and state
@@ -110,7 +112,9 @@ liberty, arcs and rebuilt).
      - sv_set hits either input in the agreed states (A = B = Z). The
        datasheet shows the held-state case separately.
      - sv_set at both corners, with one held-state case printed beside it.
-     - Not built yet (self-voter and sv_set bench).
+     - sv_set runs in signoff's spec check at both corners and prints the
+       held-state case as ``sv_set.held_dev_mv``, with no bound (1081 mV at
+       the slow corner).
    * - DR9
      - A 200 fC hit on the inner input couples 103 mV to 123 mV into Z at
        0.2 fF to 1 fF of load, against a 100 mV bound. The result depends on a
@@ -119,7 +123,10 @@ liberty, arcs and rebuilt).
      - The bench drives each input from ``ibdual_inv_1`` and loads Z with the
        smallest Liberty load and with 5 fF. The worse result counts.
      - sv_set per input and per load at both corners.
-     - Not built yet (self-voter and sv_set bench).
+     - sv_set strikes each input of the extracted ``ibdual_sv_1``, driven by
+       ``ibdual_inv_1``, with 1 fF and 5 fF on Z. The worst case is 95.9 mV
+       at the slow corner (hit on A, agreed state 1, 1 fF), within the
+       100 mV bound.
    * - DR10
      - The two MAJ3 voters of a bit share their inputs and are placed about
        1 um apart. One strike can upset both and load a wrong value into all
@@ -151,7 +158,10 @@ liberty, arcs and rebuilt).
        from extracted netlists. The keeper is kept at the least width that
        holds 5 fC.
      - voter_speed ratios at the slow corner.
-     - Not built yet (voters and voter_speed bench).
+     - voter_speed runs in signoff's spec check on extracted netlists of both
+       voters and of the kit's gates. At the slow corner the ratios are 0.771
+       (MAJ3) and 0.852 (self-voter). The keeper is the kit's least device,
+       0.15/0.13 um, and holds 5 fC in sv_hold.
    * - DR13
      - The routed test block was to be the hardened slice, which needs the
        flip-flop and both guard gates, so signoff's routed check would stay

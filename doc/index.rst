@@ -9,4 +9,5 @@ them.
    :maxdepth: 2
 
    template
+   voters
    design_review

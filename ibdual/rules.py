@@ -13,7 +13,7 @@ TEMPLATE_ROWS = {
     "side_strip_width", "side_strip_psd", "mid_strip_width", "vss_tap_to_nmos",
     "nmos_to_mid_ptap", "mid_ptap_to_nwell", "nwell_to_mid_ntap", "mid_ntap_to_pmos",
     "pmos_to_vdd_tap", "nwell_edge", "nwell_past_vdd", "psd_past_rail_tap", "pin_width",
-    "metal2_via1_endcap", "redundant_node_space",
+    "redundant_node_space",
 }
 
 # sizes that the kit fixes, not bounds

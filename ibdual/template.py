@@ -9,8 +9,6 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
     "prBoundary": (189, 4),
@@ -221,21 +219,6 @@ class Template:
         self.contact(pad_x, center)
         size = nm("Cnt_a")
         return Box(pad_x - size // 2, center - size // 2, pad_x + size // 2, center + size // 2)
-
-    def via1(self, x, y, vertical=True):
-        """A Via1 at x, y with its Metal1 and Metal2 enclosures; the endcaps lie along the named direction.
-
-        Returns the Metal2 box."""
-        nm = self.rules.nm
-        half = nm("V1_a") // 2
-        side1, cap1 = nm("V1_c"), nm("V1_c1")
-        side2, cap2 = nm("Mn_c"), nm("metal2_via1_endcap")
-        self.box("Via1", x - half, y - half, x + half, y + half)
-        if vertical:
-            self.metal(x - half - side1, y - half - cap1, x + half + side1, y + half + cap1)
-            return self.box("Metal2", x - half - side2, y - half - cap2, x + half + side2, y + half + cap2)
-        self.metal(x - half - cap1, y - half - side1, x + half + cap1, y + half + side1)
-        return self.box("Metal2", x - half - cap2, y - half - side2, x + half + cap2, y + half + side2)
 
     def strap_to_rail(self, landing, rail):
         """Metal1 from a contact column straight to a rail."""

@@ -2,7 +2,7 @@
 
 ibdual is a library of hardened voter and register cells for the IHP SG13G2 process, and the product block that uses them, a 16-bit self-voting DMR register slice for the configuration registers of a space payload controller. The cells are drawn by KLayout Python scripts from one rule table, checked with the kit's DRC and LVS decks, characterised with ngspice on their extracted netlists, and placed in rows of their own beside the kit's `sg13g2_stdcell` cells.
 
-The library holds the cell template, `ibdual_inv_1` and `ibdual_tap_1` so far. The voters, the hardened flip-flop, the guard gates and the slice follow. What is not built or not met yet is listed in `signoff/pending`.
+The library holds the cell template, `ibdual_inv_1`, `ibdual_tap_1` and the two voters, `ibdual_maj3_1` and `ibdual_sv_1`, so far. The fill cells, the routed test block, the hardened flip-flop, the guard gates and the slice follow. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -33,9 +33,10 @@ Two commands do all the work from a clean clone:
 | folder | contents |
 |---|---|
 | `rules/` | the rule table, `sg13g2.toml` |
-| `ibdual/` | Python package: rule table loader, cell template, characteriser, Liberty and Verilog writers |
+| `ibdual/` | Python package: rule table loader, cell template, characteriser, Liberty and Verilog writers, bench figures |
 | `layout/`, `cdl/`, `lef/`, `lib/`, `verilog/` | cell views |
+| `benches/` | SPICE benches of the specification's rows, run by `signoff` |
 | `flow/` | Magic script for LEF |
 | `signoff/` | sign-off configuration, the specification's locked limits, pending list |
-| `tests/` | pytest, with own inputs in `tests/cases/` |
+| `tests/` | pytest, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | reference manual in reStructuredText |
