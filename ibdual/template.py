@@ -167,7 +167,7 @@ class Template:
         return self.box("Activ", left, self.pmos_top - width, right, self.pmos_top)
 
     def contact_column(self, x, low, high):
-        """As many contacts at x as fit between low and high, centred on the grid, and their Metal1."""
+        """As many contacts at x as fit between low and high, centred on the grid; returns the Metal1 box that covers them."""
         nm = self.rules.nm
         size, space, endcap = nm("Cnt_a"), nm("Cnt_b"), nm("M1_c1")
         grid = nm("grid")
@@ -183,7 +183,7 @@ class Template:
         return Box(x - half, first - half - endcap, x + half, first + (count - 1) * (size + space) + half + endcap)
 
     def sd_contacts(self, activ, x):
-        """A column of contacts on a source or drain at x, and the Metal1 that covers it."""
+        """A column of contacts on a source or drain at x; returns the Metal1 box that covers it."""
         enclosure, half = self.rules.nm("Cnt_c"), self.rules.nm("Cnt_a") // 2
         if x - half - enclosure < activ.left or x + half + enclosure > activ.right:
             raise LayoutError(f"{self.name}: contact at {x} outside its Activ")
