@@ -127,9 +127,9 @@ that benches can strike it in a layout copy too.
 Hardening and speed
 -------------------
 
-Each figure below was printed by the benches of ``signoff run
-signoff/ibdual.toml`` (spec check, extracted netlists, the commit that added
-this manual), and the post-processing of ``ibdual.seu``.
+Each figure below was printed by the benches in the spec check of ``signoff
+run signoff/ibdual.toml`` on extracted netlists, post-processed by
+``ibdual.seu``, in the ``.ci/run`` of commit 36af4cf on a clean clone.
 
 .. list-table::
    :header-rows: 1
