@@ -1,10 +1,10 @@
-# run as: magic -dnull -noconsole -rcfile MAGICRC flow/magic/lef.tcl, with CELL, GDS, CDL and LEF set
+# run as: magic -dnull -noconsole -rcfile MAGICRC flow/magic/lef.tcl, with CELL, CLASS, GDS, CDL and LEF set
 set cell $env(CELL)
 gds read $env(GDS)
 load $cell
 select top cell
 
-property LEFclass CORE
+property LEFclass $env(CLASS)
 property LEFsite ibdual_site
 property LEFsymmetry "X Y"
 
