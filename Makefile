@@ -13,14 +13,18 @@ EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/ibdual_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all layouts lef extract lib verilog views test pytest signoff check-kit clean
+.PHONY: all layouts lef extract lib verilog block views test pytest signoff check-kit check-flow clean
 .DELETE_ON_ERROR:
 
-all: layouts lef extract lib verilog
+all: layouts lef extract lib verilog block
 
 check-kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@test -f $(MAGICRC) || { echo "$(MAGICRC): the kit's Magic set-up is missing"; exit 1; }
+
+check-flow:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set; it names OpenROAD-flow-scripts' flow folder"; exit 1; }
+	@test -f $(FLOW_HOME)/Makefile || { echo "$(FLOW_HOME)/Makefile: OpenROAD-flow-scripts is missing"; exit 1; }
 
 rules/sg13g2.toml lib/cells.toml:
 	@echo "$@ is missing"; exit 1
@@ -55,6 +59,24 @@ build/lib/ibdual_%.lib: $(EXTRACTED) $(LEF) $(LOGIC_CELLS:%=cdl/%.cdl) lib/cells
 build/verilog/%.v: build/lib/ibdual_typ_1p20V_25C.lib lib/cells.toml ibdual/verilog.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m ibdual.verilog --cell $* --lib $< --out $@
+
+# the routed test block; every run starts in an empty folder, so that no
+# database of an earlier run is used
+BLOCK_RUN := build/cellblock/results/ihp-sg13g2/cellblock/base
+BLOCK_LEF := $(wildcard lef/ibdual_*_?.lef)
+
+block: build/cellblock/cellblock.odb
+
+build/cellblock/cellblock.odb: rtl/cellblock.v $(wildcard flow/cellblock/*) $(GDS) $(wildcard lef/*.lef) $(wildcard lib/*.lib) \
+  verilog/ibdual_tap_1.v ibdual/block.py signoff/ibdual.toml | check-flow
+	rm -rf build/cellblock
+	mkdir -p build/cellblock
+	cd build/cellblock && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/cellblock/config.mk \
+	  WORK_HOME=$(CURDIR)/build/cellblock NUM_CORES=$(JOBS) > flow.log 2>&1 \
+	  || { tail -20 flow.log; echo "cellblock: the flow failed in step $$(basename $$(ls -t logs/ihp-sg13g2/cellblock/base/*.log | head -1) .log)"; exit 1; }
+	$(PYTHON) -m ibdual.block --synthesised $(BLOCK_RUN)/1_2_yosys.v --def $(BLOCK_RUN)/6_final.def --lef $(BLOCK_LEF)
+	cp $(BLOCK_RUN)/6_final.gds build/cellblock/cellblock.gds
+	cp $(BLOCK_RUN)/6_final.odb $@
 
 # copies the rebuilt views over the committed ones, for a commit
 views: all
