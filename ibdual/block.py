@@ -144,7 +144,9 @@ def check_rows(def_text, sizes):
 def check_masters(def_text, cells):
     _, _, components = parse_def(def_text)
     placed = {component["master"] for component in components}
-    return [f"{cell}: no instance in the routed block" for cell in cells if cell not in placed]
+    errors = [f"{cell}: no instance in the routed block" for cell in cells if cell not in placed]
+    return errors + [f"{component['name']}: not placed" for component in components
+                     if component["master"].startswith("ibdual_") and component["x"] is None]
 
 
 def def_masters(def_text):
