@@ -1,17 +1,17 @@
 Design review findings
 ======================
 
-The design review of the plan read it against the requirements in one round.
-Each of its findings is listed below with the test or run in this repository
-that is to check it, and with whether that test or run exists yet. The figures in the failing cases come
-from the kit's rule values and from short OpenSTA, OpenROAD, Yosys and
-schematic-level ngspice runs made for the review, not from the cells of this
-library.
+The design review of the plan read it against the requirements in one round,
+and later readings added DR15 to DR19. Each finding is listed below with the
+test or run in this repository that is to check it, and with whether that
+test or run exists yet. The figures in the failing cases come from the kit's
+rule values and from short OpenSTA, OpenROAD, Yosys and schematic-level
+ngspice runs made for the review, not from the cells of this library.
 
-The template, ``ibdual_inv_1``, ``ibdual_tap_1``, ``ibdual_maj3_1`` and
-``ibdual_sv_1`` are built so far. Their signoff checks run in CI (drc,
-abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, faults and
-rebuilt).
+The template, ``ibdual_inv_1``, ``ibdual_tap_1``, ``ibdual_maj3_1``,
+``ibdual_sv_1``, ``ibdual_fill_1``, ``ibdual_fill_2`` and the routed test
+block are built so far. Their signoff checks run in CI (drc, abutment, lvs,
+pex, lef, original, logic, liberty, arcs, spec, faults, rebuilt and routed).
 
 .. list-table::
    :header-rows: 1
@@ -54,9 +54,11 @@ rebuilt).
        sites apart (``tests/cases/gaps.py``), and the DRC of the routed test
        block.
      - The template row is built. Activ and pSD are clean across one, two and
-       three empty sites. NW.b fails at a two-site gap and is open as
-       ``miss:dr3_nwell_two_site_gap``. The routed test block is not built
-       yet.
+       three empty sites with no fill. NW.b fails at an unfilled two-site gap,
+       which the fill rule (DR19) forbids, and ``tests/cases/gaps.py`` stays
+       as its record under ``miss:dr3_nwell_two_site_gap``. In the routed
+       test block, gaps of one, two and three sites between ibdual cells are
+       filled, and signoff's routed check finds no DRC violation.
    * - DR4
      - OpenROAD takes a guard gate (Z = A) for a buffer. It can remove one
        before a flip-flop's reset pin, and it treats the two filter widths as
@@ -67,7 +69,11 @@ rebuilt).
        filter width.
      - Instance counts per master are equal in the synthesised and the final
        netlist.
-     - Not built yet (guard gates and slice flow).
+     - The routed test block marks every ibdual instance ``dont_touch`` and
+       puts ``ibdual_*`` in ``DONT_USE_CELLS``. ``python3 -m ibdual.block``,
+       run by ``make block`` and by ``tests/test_block.py``, finds the count
+       of each ibdual master equal in the synthesised netlist and the final
+       DEF. The guard gates and the slice flow are not built yet.
    * - DR5
      - The ibdual slice can need more cell area than the kit slice. An
        ibdual MAJ3 X1 of 10 sites is larger than the kit voter (24.19 um2
@@ -171,9 +177,10 @@ rebuilt).
      - A small routed test block in hybrid rows that grows with the library,
        and the work split into ten steps.
      - Signoff's routed check from the third step on.
-     - The plan is split into ten steps. The routed test block belongs to the
-       third step and is not built yet, and ``ibdual:routed`` stays on the
-       pending list.
+     - The plan is split into ten steps. The routed test block
+       (``rtl/cellblock.v``) holds every row cell and runs in CI from the
+       third step on. signoff's routed check passes on it, and
+       ``ibdual:routed`` is off the pending list.
    * - DR14
      - A locked pending list admits only the rows it holds, and a row under
        which nothing fails fails the run. Rows for parts not yet built must
@@ -187,55 +194,96 @@ rebuilt).
        OPEN at this step.
 
 For DR3, ``tests/cases/gaps.py`` places ``ibdual_tap_1`` and ``ibdual_inv_1``
-side by side and 1, 2 and 3 empty sites apart. One run of the kit's
-``run_drc.py`` on that arrangement, with its extra rules and without density,
-found one violation. At the
-two-site gap the NWells of the two cells are 0.33 um apart, against NW.b
-(0.62 um NWell space). No symmetric NWell extension can pass every gap,
-because the gap grows in steps of 0.48 um, which is less than 0.62 um. The
-kit's own cells fail in the same way at a two-site gap. A block must
-therefore fill every such gap with a cell that carries NWell (``ibdual_fill``,
-a later cell), and the case stays on the pending list as
-``miss:dr3_nwell_two_site_gap`` until then.
+side by side and 1, 2 and 3 empty sites apart, with no fill. One run of the
+kit's ``run_drc.py`` on that arrangement, with its extra rules and without
+density, found one violation. At the two-site gap the NWells of the two cells
+are 0.33 um apart, against NW.b (0.62 um NWell space). No symmetric NWell
+extension can pass every gap, because the gap grows in steps of 0.48 um,
+which is less than 0.62 um. The kit's own cells fail in the same way at a
+two-site gap. This is DR19, and the library requires fill in every gap of an
+ibdual row.
 
-Cases from the second review
-----------------------------
+Later findings
+--------------
 
-A second reading of the plan against the specification gave four more cases.
-Each concerns a part that is not built yet, so each stands on the pending
-list until its part lands.
+DR15 to DR18 come from a second reading of the plan against the
+specification, with nothing simulated, and DR19 from the kit's DRC on the
+first two cells. DR15 to DR18 concern parts that are not built yet, so each
+stands on the pending list under its own ``miss:`` row until its part lands.
 
 .. list-table::
    :header-rows: 1
-   :widths: 45 55
+   :widths: 5 30 7 22 20 20
 
-   * - case
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
      - status
-   * - A transient on ``clk_a`` or ``clk_b`` at a write edge delays two of
-       the three copies, because the clock self-voter waits for both inputs.
-       If ``we`` falls about 0.4 ns later, the write is lost in copies A and
-       C. The plan constrains W_SET as setup only.
-     - Not built yet, listed as ``miss:review2_clock_edge_write`` (slice and injection test). In the slice, ``d`` and
-       ``we`` must stay valid for W_SET plus the clock skew after the edge,
-       constrained as hold at all three copies. The injection list must delay
-       the ``clk_a`` and ``clk_b`` roots during writes.
-   * - The slice spacing check measures bit cells only. The clock, reset or
-       enable buffers of two copies can be placed side by side and upset by
-       one strike.
-     - Not built yet, listed as ``miss:review2_tree_buffer_spacing``. The slice must place each copy's tree and repair
-       buffers in the region of that copy, and the spacing script must
-       measure them against every cell of the other copies.
-   * - dff_spacing measures only the redundant DICE pairs X0-X2 and X1-X3. A
-       strike on the PMOS drain of one node and the NMOS drain of its
-       neighbour, which hold opposite values, also flips a DICE latch.
-     - Not built yet, listed as ``miss:review2_dice_opposite_pairs``. dff_spacing must include the PMOS-drain to NMOS-drain
-       distance of each adjacent pair that flips the latch, in both stored
-       states. In this template NMOS Activ ends at most 1.45 um above VSS and
-       PMOS Activ starts at least 3.11 um above VSS. A PMOS and an NMOS drain
-       facing each other across the mid strips can therefore be as close as
-       1.66 um, which is less than 2.00 um, and the check is needed.
-   * - The injection test checks held outputs only. A missing W_SET margin or
-       a copy that is never repaired goes unseen.
-     - Not built yet, listed as ``miss:review2_injection_writes``. Every injection must be repeated during writes of both
-       polarities with pulses W_SET wide, and all three flip-flops of each bit
-       must be checked after the next clean edge.
+   * - DR15
+     - A 1.0 ns transient holds ``clk_a`` low at a write edge. Copy B takes
+       the new word, and the clock self-voter makes copy C's edge 1.0 ns
+       late. If ``we`` and ``d`` change about 0.4 ns after the edge, copies A
+       and C take the old word, the vote keeps it and the write is lost.
+     - high
+     - ``d`` and ``we`` stay valid for W_SET plus clock skew (1.2 ns) after
+       each edge, as the ports' hold requirement and the SDC's minimum input
+       delay.
+     - The injection test delays the ``clk_a`` and ``clk_b`` roots by W_SET
+       during writes of both polarities.
+     - Not built yet (slice and injection test), listed as
+       ``miss:review2_clock_edge_write``.
+   * - DR16
+     - Clock, reset, enable and repair buffers belong to no bit. A leaf
+       buffer of ``rst_n_a`` beside one of ``rst_n_b`` is upset with it by
+       one strike, copies A and B clear, and the next edge writes the vote
+       into C, while a spacing check per bit passes.
+     - high
+     - Each copy's tree and repair buffers are placed in its copy's region,
+       and the spacing script measures every cell of one copy against every
+       cell of the other copies.
+     - Slice spacing report over all cells of each copy, buffers included.
+     - Not built yet (slice and spacing script), listed as
+       ``miss:review2_tree_buffer_spacing``.
+   * - DR17
+     - In a DICE latch, one strike that lifts one node through an off PMOS
+       drain and pulls its neighbour through an off NMOS drain flips the
+       latch. Only the redundant pairs were to be measured, while the
+       template lets a PMOS and an NMOS drain face across the mid strips at
+       about 1.66 um.
+     - high
+     - dff_spacing also measures, in both stored states, each PMOS-drain to
+       NMOS-drain pair of adjacent nodes that flips the latch, against
+       ``redundant_node_space``.
+     - dff_spacing over both kinds of pair, and the spacing fault.
+     - Not built yet (flip-flop and spacing check), listed as
+       ``miss:review2_dice_opposite_pairs``.
+   * - DR18
+     - The injection test checks held outputs only. With a constant word a
+       missing W_SET margin, or a hold path that feeds back one copy's Q
+       instead of the voted value, goes unseen.
+     - high
+     - Injections repeat during writes of both polarities with W_SET-wide
+       pulses, and all three flip-flops of each bit are checked after the
+       next clean edge.
+     - Injection list with write cases and per-copy checks.
+     - Not built yet (injection test), listed as
+       ``miss:review2_injection_writes``.
+   * - DR19
+     - A cell's NWell reaches 0.315 um past its edge. Two cells two empty
+       sites apart leave their NWells 0.33 um apart, against NW.b (0.62 um),
+       and no NWell extension passes every gap.
+     - high
+     - Every gap in an ibdual row is filled with ``ibdual_fill_1`` and
+       ``ibdual_fill_2``, which carry the template's NWell and rings, and a
+       block flow's filler step names them.
+     - Kit DRC on the unfilled gaps (``tests/cases/gaps.py``), and the routed
+       block's DRC with gaps of one, two and three sites filled.
+     - Both fill cells pass signoff's drc, abutment, lvs, lef, logic and
+       rebuilt checks. The routed test block fixes ``invert0``, ``agree0``,
+       ``vote0`` and ``tap0`` one, two and three sites apart, and
+       ``python3 -m ibdual.block`` finds each gap filled and no empty site in
+       any ibdual row. signoff's routed check runs the kit's DRC on the
+       block with no violation. The unfilled case stays as
+       ``miss:dr3_nwell_two_site_gap``.

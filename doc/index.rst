@@ -10,4 +10,5 @@ them.
 
    template
    voters
+   block
    design_review

@@ -165,12 +165,14 @@ with its extra rules and without density, on the rows that
 ``tests/cases/hybrid.py`` stacks (a CoreSite row of ``sg13g2_inv_1`` and
 ``sg13g2_nand2_1``, a flipped ibdual row sharing its VDD rail, and a CoreSite
 row sharing the ibdual row's VSS rail) found no violation. The routed test
-block, which is not built yet, will repeat this in a placed and routed block.
+block repeats this in a placed and routed block, as described in Using ibdual
+in a block.
 
 Gaps between cells are described in Design review findings (DR3). In one kit
 DRC run on the arrangement of ``tests/cases/gaps.py``, gaps of one and three
-empty sites were clean and a gap of two sites failed NW.b. Blocks must therefore fill such gaps with a cell that carries
-NWell.
+empty sites were clean and a gap of two sites failed NW.b. Every gap in an
+ibdual row must therefore be filled with ``ibdual_fill_1`` and
+``ibdual_fill_2``.
 
 Cells
 -----
@@ -199,13 +201,28 @@ Cells
      - 4.8384
      - a contacted p+ column (VSS) in the NMOS region and a contacted n+
        column (VDD) in the PMOS region, no logic
+   * - ``ibdual_fill_1``
+     - filler
+     - 1
+     - 0.48
+     - 2.4192
+     - rails, rail taps, rings, NWell and pSD only
+   * - ``ibdual_fill_2``
+     - filler
+     - 2
+     - 0.96
+     - 4.8384
+     - rails, rail taps, rings, NWell and pSD only
 
 Against the kit's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.4432 um2), the rings
 cost ``ibdual_inv_1`` the extra row height and one site.
 
 ``ibdual_tap_1`` is meant for the ends of a row of fill and for signoff, which
 places every row cell between taps for DRC. It has no Liberty, and its Verilog
-is an empty module.
+is an empty module. The fill cells carry the template's frame and nothing
+else, so that a filled gap closes the rings and NWell of its neighbours. Their
+LEF class is CORE SPACER, they have no Liberty, and their Verilog is an empty
+module.
 
 Views
 -----
@@ -236,6 +253,10 @@ Views
      - yes
    * - site LEF
      - ``lef/ibdual_site.lef``
+     - by hand
+     - yes
+   * - hybrid site LEF
+     - ``lef/ibdual_hybrid_site.lef``
      - by hand
      - yes
    * - extracted netlist

@@ -85,6 +85,8 @@ def parse_def(text):
         rows.append({"name": name, "site": site, "x": int(x), "y": int(y), "count": int(count), "step": int(step)})
     if not rows:
         raise BlockError("the DEF has no ROW")
+    if len(rows) != len(re.findall(r"^\s*ROW\s", text, re.M)):
+        raise BlockError("unread ROW line in the DEF")
     components = []
     for statement in def_statements(text, "COMPONENTS"):
         fields = re.match(r"- (\S+) (\S+)", statement)

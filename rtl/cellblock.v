@@ -1,6 +1,3 @@
-// routed test block of the library: a 4-bit register of two data copies, with a
-// third copy written through ibdual_sv_1, voted by ibdual_maj3_1 and inverted by
-// ibdual_inv_1; every row cell of the library has an instance here
 module cellblock (
     input clk,
     input rst_n,

@@ -153,11 +153,16 @@ def cut_lines(text, start):
     return "\n".join(line for line in text.splitlines() if not line.strip().startswith(start))
 
 
-@pytest.mark.parametrize("start", ["UNITS", "COMPONENTS", "END COMPONENTS", "ROW", "- c0"])
+@pytest.mark.parametrize("start", ["UNITS", "COMPONENTS", "END COMPONENTS", "ROW", "- c0", "STEP"])
 def test_garbled_def_fails(start):
     sequence = filled(1, 2, 3)
     text = row_def(sequence, sites_of(sequence))
-    text = text.replace("- c0 ibdual_inv_1", "c0 ibdual_inv_1") if start == "- c0" else cut_lines(text, start)
+    if start == "- c0":
+        text = text.replace("- c0 ibdual_inv_1", "c0 ibdual_inv_1")
+    elif start == "STEP":
+        text = text.replace("BY 1 STEP 480 0 ;\nCOMPONENTS", "BY 1 ;\nCOMPONENTS")
+    else:
+        text = cut_lines(text, start)
     with pytest.raises(BlockError):
         block.check_rows(text, SIZES)
 

@@ -2,7 +2,7 @@
 
 ibdual is a library of hardened voter and register cells for the IHP SG13G2 process, and the product block that uses them, a 16-bit self-voting DMR register slice for the configuration registers of a space payload controller. The cells are drawn by KLayout Python scripts from one rule table, checked with the kit's DRC and LVS decks, characterised with ngspice on their extracted netlists, and placed in rows of their own beside the kit's `sg13g2_stdcell` cells.
 
-The library holds the cell template, `ibdual_inv_1`, `ibdual_tap_1` and the two voters, `ibdual_maj3_1` and `ibdual_sv_1`, so far. The fill cells, the routed test block, the hardened flip-flop, the guard gates and the slice follow. What is not built or not met yet is listed in `signoff/pending`.
+The library holds the cell template, `ibdual_inv_1`, `ibdual_tap_1`, the two voters `ibdual_maj3_1` and `ibdual_sv_1`, and the fill cells `ibdual_fill_1` and `ibdual_fill_2` so far, with a routed test block that places every row cell in hybrid rows beside the kit's cells. The hardened flip-flop, the guard gates and the slice follow. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ Two commands do all the work from a clean clone:
 
 | command | what it does |
 |---|---|
-| `make` | builds every view of every cell under `build/`: GDS, LEF, extracted netlists, Liberty at both corners and Verilog |
+| `make` | builds every view of every cell under `build/` (GDS, LEF, extracted netlists, Liberty at both corners and Verilog) and routes the test block in `build/cellblock/` |
 | `make test` | runs the tests and then the whole sign-off run, `signoff run signoff/ibdual.toml` |
 
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones, for a commit. `.ci/run` installs what the tests use and runs `make test`.
@@ -22,6 +22,7 @@ Two commands do all the work from a clean clone:
 | IHP SG13G2 kit under `$PDK_ROOT` | rule deck values, device models, Magic set-up |
 | KLayout Python module (`klayout`) | layout scripts |
 | Magic | LEF abstracts |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys and OpenROAD | the routed test block |
 | ngspice | characterisation |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, Liberty and arcs, spec rows, faults |
 | pytest | tests of the project's own code |
@@ -36,7 +37,8 @@ Two commands do all the work from a clean clone:
 | `ibdual/` | Python package: rule table loader, cell template, characteriser, Liberty and Verilog writers, bench figures |
 | `layout/`, `cdl/`, `lef/`, `lib/`, `verilog/` | cell views |
 | `benches/` | SPICE benches of the specification's rows, run by `signoff` |
-| `flow/` | Magic script for LEF |
+| `rtl/` | the routed test block, `cellblock.v` |
+| `flow/` | Magic script for LEF, flow configuration and hooks of the routed test block |
 | `signoff/` | sign-off configuration, the specification's locked limits, pending list |
 | `tests/` | pytest, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | reference manual in reStructuredText |
