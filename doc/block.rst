@@ -157,6 +157,31 @@ cells with no Liberty, such as the tap, so the final counts are read from the
 DEF. signoff's routed check then runs the kit's DRC and LVS on the block's
 GDS.
 
+The .ci/run of commit a9a7d5e gave the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - item
+     - result
+   * - ibdual instances
+     - 4 ``ibdual_inv_1``, 4 ``ibdual_maj3_1``, 4 ``ibdual_sv_1``,
+       1 ``ibdual_tap_1``, the same counts as synthesised
+   * - ibdual fill
+     - 1090 ``ibdual_fill_2`` and 15 ``ibdual_fill_1`` in 11 rows of 207
+       sites, no empty site
+   * - kit instances
+     - 12 ``sg13g2_dfrbpq_1``, 3 ``sg13g2_buf_4`` of the clock tree,
+       2 ``sg13g2_buf_1`` from repair, 954 ``sg13g2_fill_2`` and 13
+       ``sg13g2_fill_1``
+   * - filled gaps between ibdual cells
+     - one each of 1, 2, 3, 5, 8 and 15 sites
+   * - signoff routed
+     - kit DRC with no violation, LVS with 492 devices matched
+   * - flow time, 8 cores
+     - 59 s wall, 102 s CPU
+
 What the flow leaves out
 ------------------------
 

@@ -203,3 +203,22 @@ def test_routed_block_counts_and_gaps(capsys):
     assert status == 0, output.err
     for cell in ("ibdual_inv_1", "ibdual_tap_1", "ibdual_maj3_1", "ibdual_sv_1"):
         assert cell in output.out
+
+
+def test_routed_block_against_hand_count():
+    # rtl/cellblock.v instantiates four of each voter and inverter and one tap,
+    # and gaps.tcl holds its chain one, two and three sites apart
+    synthesised = block.netlist_masters((RUN / "1_2_yosys.v").read_text(), "1_2_yosys.v")
+    def_text = (RUN / "6_final.def").read_text()
+    final = block.def_masters(def_text)
+    for counts in (synthesised, final):
+        assert {cell: counts[cell] for cell in ("ibdual_inv_1", "ibdual_tap_1", "ibdual_maj3_1", "ibdual_sv_1")} == {
+            "ibdual_inv_1": 4, "ibdual_tap_1": 1, "ibdual_maj3_1": 4, "ibdual_sv_1": 4}
+
+    _, _, components = block.parse_def(def_text)
+    placed = {component["name"]: component for component in components}
+    chain = [placed[name] for name in ("invert0", "agree0", "vote0", "tap0")]
+    assert len({component["y"] for component in chain}) == 1
+    widths = {"ibdual_inv_1": 1920, "ibdual_sv_1": 3360, "ibdual_maj3_1": 4320}
+    gaps = [(right["x"] - left["x"] - widths[left["master"]]) / SITE for left, right in zip(chain, chain[1:])]
+    assert gaps == [1, 2, 3]
