@@ -25,8 +25,8 @@ Hybrid site
 It must be read after the kit's ``sg13g2_stdcell.lef``, which defines
 CoreSite, and after ``lef/ibdual_site.lef``. ``initialize_floorplan -site
 ibdual_hybrid_site`` then writes the alternating rows. It also writes rows
-of the hybrid site itself, for cells as tall as the whole pattern, which no
-ibdual cell is. The core's lower edge is snapped to the 8.82 um pattern.
+of the hybrid site itself (11 in the test block), which no ibdual cell uses.
+The core's lower edge is snapped to the 8.82 um pattern.
 
 Files
 -----
