@@ -13,7 +13,7 @@ EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/ibdual_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all layouts lef extract lib verilog block views test pytest signoff check-kit check-flow clean
+.PHONY: all layouts lef extract lib verilog block slice views test pytest signoff check-kit check-flow clean
 .DELETE_ON_ERROR:
 
 all: layouts lef extract lib verilog block
@@ -77,6 +77,26 @@ build/cellblock/cellblock.odb: rtl/cellblock.v $(wildcard flow/cellblock/*) $(GD
 	$(PYTHON) -m ibdual.block --synthesised $(BLOCK_RUN)/1_2_yosys.v --def $(BLOCK_RUN)/6_final.def --lef $(BLOCK_LEF)
 	cp $(BLOCK_RUN)/6_final.gds build/cellblock/cellblock.gds
 	cp $(BLOCK_RUN)/6_final.odb $@
+
+# The register slice, once for each variant. A variant other than kit or
+# ibdual has no mapping file and stops here; every run starts in an empty
+# folder, so that no database of an earlier run is used.
+SLICE_VARIANTS := kit ibdual
+
+slice: $(SLICE_VARIANTS:%=build/dmr_reg16-%/dmr_reg16.odb)
+
+build/dmr_reg16-%/dmr_reg16.odb: rtl/dmr_reg16.v rtl/dmr_voters_%.v $(wildcard flow/dmr_reg16/*) $(GDS) \
+  $(wildcard lef/*.lef) $(wildcard lib/*.lib) ibdual/slice.py | check-flow
+	rm -rf build/dmr_reg16-$*
+	mkdir -p build/dmr_reg16-$*
+	cd build/dmr_reg16-$* && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/dmr_reg16/config.mk \
+	  SLICE_VARIANT=$* WORK_HOME=$(CURDIR)/build/dmr_reg16-$* NUM_CORES=$(JOBS) > flow.log 2>&1 \
+	  || { tail -20 flow.log; echo "dmr_reg16-$*: the flow failed in step $$(basename $$(ls -t logs/ihp-sg13g2/dmr_reg16_$*/base/*.log | head -1) .log)"; exit 1; }
+	$(PYTHON) -m ibdual.slice check --variant $* --synthesised build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/1_2_yosys.v \
+	  --def build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/6_final.def --lef $(BLOCK_LEF)
+	cp build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/1_2_yosys.v build/dmr_reg16-$*/dmr_reg16_synth.v
+	cp build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/6_final.gds build/dmr_reg16-$*/dmr_reg16.gds
+	cp build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/6_final.odb $@
 
 # copies the rebuilt views over the committed ones, for a commit
 views: all

@@ -99,7 +99,7 @@ def parse_def(text):
     return int(units.group(1)), rows, components
 
 
-def check_rows(def_text, sizes):
+def check_rows(def_text, sizes, required=GAPS):
     """Walks every ibdual row: returns (gap widths in sites, errors)."""
     dbu, rows, components = parse_def(def_text)
     errors, gaps = [], Counter()
@@ -137,7 +137,7 @@ def check_rows(def_text, sizes):
             position = max(position, end)
         if position < right:
             errors.append(f"{row['name']}: {(right - position) // step} empty sites at x = {position / dbu:.2f} um")
-    for width in GAPS:
+    for width in required:
         if not gaps[width]:
             errors.append(f"no filled gap of {width} site{'s' if width > 1 else ''} between two ibdual cells")
     return gaps, errors

@@ -1,0 +1,305 @@
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+from ibdual import slice as slice_
+from ibdual.slice import SliceError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+KIT_RUN = ROOT / "build" / "dmr_reg16-kit" / "results" / "ihp-sg13g2" / "dmr_reg16_kit" / "base"
+IBDUAL_RUN = ROOT / "build" / "dmr_reg16-ibdual" / "results" / "ihp-sg13g2" / "dmr_reg16_ibdual" / "base"
+
+LIBERTY = """library (probe) {
+  cell (probe_buf_1) {
+    area : 5.4432;
+    pin (A) { direction : input; }
+    pin (X) { direction : output; function : "A"; }
+  }
+  cell (probe_nand2_1) {
+    area : 7.2576;
+    pin (A) { direction : input; }
+    pin (B) { direction : input; }
+    pin (Y) { direction : output; function : "!(A&B)"; }
+  }
+  cell (probe_dff_1) {
+    area : 47.1744;
+    ff (IQ, IQN) { next_state : "D"; clocked_on : "CLK"; }
+    pin (D) { direction : input; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (Q) { direction : output; function : "IQ"; }
+  }
+}
+"""
+
+
+def kit_voters(bits=slice_.BITS):
+    names = {}
+    voters = ["clock_vote", "reset_vote"] + [f"slice[{bit}].{voter}" for bit in range(bits)
+                                              for voter in ("data_vote", "vote_a", "vote_b")]
+    for voter in voters:
+        names[f"{voter}.{'feedback' if voter.endswith(('_vote', 'data_vote')) else 'either'}"] = "sg13g2_o21ai_1"
+        names[f"{voter}.{'match' if voter.endswith(('_vote', 'data_vote')) else 'both'}"] = "sg13g2_nand2_1"
+        names[f"{voter}.out"] = "sg13g2_nand2_1"
+    return names
+
+
+def placed(names):
+    return {name: {"name": name, "master": master, "x": 0, "y": 0} for name, master in names.items()}
+
+
+def report(path, figures):
+    path.write_text(json.dumps({"verdict": "OPEN", "figures": figures}))
+    return path
+
+
+def figures(setup, hold):
+    found = {}
+    for corner, value in setup.items():
+        found[f"setup_slack_func_{corner}_ns"] = value
+    for corner, value in hold.items():
+        found[f"hold_slack_func_{corner}_ns"] = value
+    return found
+
+
+SETUP = {"slow_1p08V_125C": 0.04, "typ_1p20V_25C": 0.6, "fast_1p32V_m40C": 1.0}
+HOLD = {"slow_1p08V_125C": 0.3, "typ_1p20V_25C": 0.16, "fast_1p32V_m40C": 0.18}
+
+
+# variants
+
+def test_variant_names():
+    assert slice_.variant_name("kit") == "kit"
+    assert slice_.variant_name("ibdual") == "ibdual"
+    with pytest.raises(SliceError, match="must be kit or ibdual"):
+        slice_.variant_name("hardened")
+
+
+# voters kept as mapped
+
+def test_kit_voters_pass():
+    voters = kit_voters()
+    assert slice_.check_voters("kit", voters, placed(voters)) == []
+
+
+def test_voter_removed_after_synthesis():
+    voters = kit_voters()
+    final = placed(voters)
+    del final["slice[3].vote_b.out"]
+    assert slice_.check_voters("kit", voters, final) == ["slice[3].vote_b.out: removed after synthesis"]
+
+
+def test_voter_resized_after_synthesis():
+    voters = kit_voters()
+    final = placed(voters)
+    final["clock_vote.out"]["master"] = "sg13g2_nand2_2"
+    assert slice_.check_voters("kit", voters, final) == [
+        "clock_vote.out: sg13g2_nand2_1 after synthesis, sg13g2_nand2_2 in the final layout"]
+
+
+def test_voter_missing_from_synthesis():
+    voters = kit_voters()
+    del voters["slice[15].data_vote.match"]
+    errors = slice_.check_voters("kit", voters, placed(kit_voters()))
+    assert "the kit mapping gives" in errors[0]
+    assert errors[-1] == "slice[15].data_vote.match: a voter cell that synthesis did not make"
+
+
+def test_one_voter_more_than_the_mapping():
+    voters = kit_voters()
+    voters["slice[16].vote_a.out"] = "sg13g2_nand2_1"
+    assert "the kit mapping gives" in slice_.check_voters("kit", voters, placed(voters))[0]
+
+
+def test_ibdual_counts():
+    voters = {f"slice[{bit}].{voter}.vote": master for bit in range(16)
+              for voter, master in (("vote_a", "ibdual_maj3_1"), ("vote_b", "ibdual_maj3_1"), ("data_vote", "ibdual_sv_1"))}
+    voters.update({"clock_vote.vote": "ibdual_sv_1", "reset_vote.vote": "ibdual_sv_1"})
+    assert slice_.check_voters("ibdual", voters, placed(voters)) == []
+    voters["reset_vote.vote"] = "ibdual_maj3_1"
+    assert slice_.check_voters("ibdual", voters, placed(voters))
+
+
+def test_netlist_instances_reads_escaped_names():
+    text = "module top ();\n  sg13g2_nand2_1 \\slice[0].vote_a.out  (.A(a), .B(b), .Y(y));\n  sg13g2_buf_1 _1_ (.A(a), .X(x));\nendmodule\n"
+    assert slice_.netlist_instances(text, "probe") == {"slice[0].vote_a.out": "sg13g2_nand2_1", "_1_": "sg13g2_buf_1"}
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(SliceError, match="not a Verilog netlist"):
+        slice_.netlist_instances("sg13g2_nand2_1 u1 (.A(a));", "probe")
+
+
+def test_missing_inputs_fail(tmp_path):
+    with pytest.raises(SliceError, match="missing"):
+        slice_.check("kit", tmp_path / "none.v", tmp_path / "none.def", [])
+
+
+# areas
+
+def test_liberty_buffers_and_areas(tmp_path):
+    path = tmp_path / "probe.lib"
+    path.write_text(LIBERTY)
+    cells = slice_.liberty_cells([path])
+    assert cells == {"probe_buf_1": (5.4432, True), "probe_nand2_1": (7.2576, False), "probe_dff_1": (47.1744, False)}
+
+
+def test_liberty_without_cells_or_area_fails(tmp_path):
+    path = tmp_path / "probe.lib"
+    path.write_text("library (probe) { }\n")
+    with pytest.raises(SliceError, match="no cell"):
+        slice_.liberty_cells([path])
+    path.write_text(LIBERTY.replace("area : 7.2576;", ""))
+    with pytest.raises(SliceError, match="probe_nand2_1 has no area"):
+        slice_.liberty_cells([path])
+    with pytest.raises(SliceError, match="missing"):
+        slice_.liberty_cells([tmp_path / "none.lib"])
+
+
+def test_areas_by_kind():
+    cells = {"probe_buf_1": (5.0, True), "probe_nand2_1": (7.0, False), "probe_dff_1": (47.0, False)}
+    final = placed({"clock_vote.out": "probe_nand2_1", "slice[0].copy_a": "probe_dff_1", "clkbuf_1": "probe_buf_1",
+                    "FILLER_1": "sg13g2_fill_2", "FILLER_2": "ibdual_fill_1"})
+    totals, masters = slice_.areas(final, cells)
+    assert totals == {"voters": 7.0, "buffers": 5.0, "slice": 59.0}
+    assert "sg13g2_fill_2" not in masters
+
+
+def test_area_of_a_cell_without_liberty_fails():
+    with pytest.raises(SliceError, match="has no Liberty area"):
+        slice_.areas(placed({"u1": "probe_or2_1"}), {})
+
+
+# slacks
+
+def test_slacks_per_corner(tmp_path):
+    found = slice_.slacks(report(tmp_path / "report.json", figures(SETUP, HOLD)))
+    assert found["slow_1p08V_125C"] == (0.04, 0.3)
+    assert slice_.worst(found) == (0.04, 0.16)
+
+
+@pytest.mark.parametrize("order", [slice_.CORNERS, tuple(reversed(slice_.CORNERS))])
+def test_worst_slack_whichever_corner_comes_first(order):
+    setup = {corner: value for corner, value in zip(order, (-0.2, 0.1, 0.3))}
+    hold = {corner: value for corner, value in zip(order, (0.5, 0.05, -0.01))}
+    found = {corner: (setup[corner], hold[corner]) for corner in order}
+    assert slice_.worst(found) == (-0.2, -0.01)
+
+
+def test_worst_of_two_modes(tmp_path):
+    values = figures(SETUP, HOLD)
+    values["setup_slack_scan_slow_1p08V_125C_ns"] = -0.1
+    assert slice_.slacks(report(tmp_path / "report.json", values))["slow_1p08V_125C"][0] == -0.1
+
+
+def test_report_faults(tmp_path):
+    with pytest.raises(SliceError, match="missing"):
+        slice_.slacks(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"figures": ')
+    with pytest.raises(SliceError, match="not a signoff report"):
+        slice_.slacks(garbled)
+    with pytest.raises(SliceError, match="has no figures"):
+        slice_.slacks(report(tmp_path / "empty.json", None))
+    partial = dict(figures(SETUP, HOLD))
+    del partial["hold_slack_func_fast_1p32V_m40C_ns"]
+    with pytest.raises(SliceError, match="no hold slack at fast_1p32V_m40C"):
+        slice_.slacks(report(tmp_path / "partial.json", partial))
+    words = dict(figures(SETUP, HOLD), setup_slack_func_typ_1p20V_25C_ns="n/a")
+    with pytest.raises(SliceError, match="not a number"):
+        slice_.slacks(report(tmp_path / "words.json", words))
+
+
+def test_variant_missing_from_the_pair():
+    with pytest.raises(SliceError, match="the kit variant is missing"):
+        slice_.compare({"ibdual": {}})
+    with pytest.raises(SliceError, match="the ibdual variant is missing"):
+        slice_.compare({"kit": {}})
+
+
+# voter path
+
+def test_voter_path_of_the_kit_case():
+    # tests/cases/voter_path_kit.rpt holds the clk_a and clk_b paths of bit 5;
+    # the delays are the arrival differences across each voter's gates
+    path = slice_.voter_path((CASES / "voter_path_kit.rpt").read_text(), "kit")
+    assert path["slack"] == 2.7878
+    assert path["maj3"] == pytest.approx(1.2504 - 0.9022, abs=1e-4)
+    assert path["sv"] == pytest.approx(1.8036 - 1.5202, abs=1e-4)
+
+
+def test_voter_path_picks_the_worse_path_in_either_order():
+    text = (CASES / "voter_path_kit.rpt").read_text()
+    blocks = text.split("Startpoint:")[1:]
+    assert slice_.voter_path("Startpoint:" + "Startpoint:".join(reversed(blocks)), "kit")["slack"] == 2.7878
+    assert slice_.voter_path("Startpoint:" + blocks[0], "kit")["slack"] == 2.7974
+
+
+def test_voter_path_faults():
+    text = (CASES / "voter_path_kit.rpt").read_text()
+    with pytest.raises(SliceError, match="no path"):
+        slice_.voter_path("", "kit")
+    with pytest.raises(SliceError, match="no slack line"):
+        slice_.voter_path(text.replace("slack (MET)", ""), "kit")
+    with pytest.raises(SliceError, match="does not pass a maj3 voter of bit 4"):
+        slice_.voter_path(text, "kit", bit=4)
+    with pytest.raises(SliceError, match="not at its output"):
+        slice_.voter_path(text, "ibdual")
+
+
+# loop cuts
+
+def test_disabled_edges_parse():
+    text = ("clock_vote.feedback B1 Y constraint, loop\n"
+            "clock_vote.feedback B1 Y when: !A1*A2 constraint, loop\n"
+            "slice[0].copy_a$_DFF_PN0_ RESET_B Q timing_enable_preset_clear_arcs\n")
+    assert slice_.disabled_edges(text) == {("clock_vote.feedback", "B1", "Y"): {"constraint", "loop"}}
+    with pytest.raises(SliceError, match="unread line"):
+        slice_.disabled_edges("clock_vote.feedback B1\n")
+    with pytest.raises(SliceError, match="disabled for constant"):
+        slice_.disabled_edges("u1 A Y constant\n")
+
+
+def test_loop_cut_at_the_wrong_gate():
+    found = {("clock_vote.feedback", "B1", "Y"): {"constraint"}, ("clock_vote.out", "A", "Y"): {"loop"}}
+    errors = slice_.check_loop_cuts(found)
+    assert "clock_vote.out A Y: loop, not a self-voter's feedback arc" in errors
+    assert "clock_vote.feedback B1 Y: not cut by the timer" in errors
+    assert "reset_vote.feedback B1 Y: not disabled by the SDC" in errors
+
+
+def test_kit_loops_cut_at_the_feedback_arcs():
+    # on the kit variant's final database, with the SDC as signoff reads it
+    found = slice_.run_loop_cuts(ROOT / "build" / "dmr_reg16-kit" / "dmr_reg16.odb")
+    assert len(found) == 18
+    assert slice_.check_loop_cuts(found) == []
+
+
+# the routed slices
+
+@pytest.mark.parametrize("variant", slice_.VARIANTS)
+def test_routed_slice_keeps_its_voters(variant):
+    run = KIT_RUN if variant == "kit" else IBDUAL_RUN
+    lefs = sorted((ROOT / "lef").glob("ibdual_*_?.lef"))
+    assert slice_.check(variant, run / "1_2_yosys.v", run / "6_final.def", lefs) == []
+
+
+@pytest.mark.parametrize("variant", slice_.VARIANTS)
+def test_slice_area_against_lef_sizes(variant):
+    # Each kit cell's Liberty area is its LEF width times 3.78 um, and each
+    # ibdual cell's its width times 5.04 um, so the whole slice's Liberty area
+    # must equal the sum of the placed LEF outlines, fill excluded.
+    run = KIT_RUN if variant == "kit" else IBDUAL_RUN
+    final = slice_.def_instances((run / "6_final.def").read_text(), "6_final.def")
+    libs = [slice_.expand(path.format(corner="typ_1p20V_25C")) for path in (slice_.KIT_LIB, slice_.IBDUAL_LIB)]
+    totals, _ = slice_.areas(final, slice_.liberty_cells(libs))
+    lefs = [slice_.expand(slice_.KIT_LEF)] + sorted((ROOT / "lef").glob("ibdual_*_?.lef"))
+    by_hand = 0.0
+    sizes = slice_.lef_sizes(lefs)
+    for component in final.values():
+        if not slice_.FILL.match(component["master"]):
+            width, height = sizes[component["master"]]
+            by_hand += width * height
+    assert totals["slice"] == pytest.approx(by_hand, rel=1e-6)
