@@ -2,7 +2,7 @@ PYTHON ?= python3
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(basename $(notdir $(wildcard layout/ibdual_*.py)))
 LOGIC_CELLS := $(filter-out ibdual_tap_% ibdual_fill_%,$(CELLS))
-CORNERS := typ_1p20V_25C slow_1p08V_125C
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 JOBS ?= $(shell nproc)
 
 export PYTHONPATH := $(CURDIR)
@@ -13,10 +13,10 @@ EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/ibdual_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all layouts lef extract lib verilog block slice views test pytest signoff check-kit check-flow clean
+.PHONY: all layouts lef extract lib verilog block slice slice-doc views test pytest signoff check-kit check-flow clean
 .DELETE_ON_ERROR:
 
-all: layouts lef extract lib verilog block
+all: layouts lef extract lib verilog block slice
 
 check-kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -107,8 +107,20 @@ views: all
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# The ibdual slice gets a whole run, the kit slice the groups that can differ
+# on the same RTL. Both feed the comparison of the two variants.
 signoff: all
 	signoff run signoff/ibdual.toml
+	signoff run signoff/dmr_reg16.toml -D variant=ibdual
+	signoff run signoff/dmr_reg16.toml -D variant=kit --only gatesim,logic,timing,layout
+	$(PYTHON) -m ibdual.slice cells
+	$(PYTHON) -m ibdual.slice path --variant kit
+	$(PYTHON) -m ibdual.slice path --variant ibdual
+	$(PYTHON) -m ibdual.slice compare
+
+# writes the comparison into the manual after a signoff run, for a commit
+slice-doc:
+	$(PYTHON) -m ibdual.slice compare --write doc/slice.rst
 
 test: pytest signoff
 

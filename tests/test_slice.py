@@ -303,3 +303,47 @@ def test_slice_area_against_lef_sizes(variant):
             width, height = sizes[component["master"]]
             by_hand += width * height
     assert totals["slice"] == pytest.approx(by_hand, rel=1e-6)
+
+
+# voter cells against the RTL's voter modules
+
+MAPPING = (ROOT / "rtl" / "dmr_voters_ibdual.v").read_text()
+TYPICAL = (ROOT / "lib" / "ibdual_typ_1p20V_25C.lib").read_text()
+
+
+@pytest.fixture(scope="module")
+def rtl_states():
+    return slice_.rtl_states(ROOT / "rtl" / "dmr_reg16.v")
+
+
+def test_rtl_self_voter_holds_while_inputs_differ(rtl_states):
+    assert rtl_states["dmr_selfvoter"] == {(0, 0, 0), (1, 1, 1), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1)}
+    assert len(rtl_states["dmr_maj3"]) == 8
+
+
+def test_ibdual_cells_match_the_rtl(rtl_states):
+    assert slice_.check_voter_cells(rtl_states, MAPPING, TYPICAL) == []
+
+
+def test_statetable_that_drops_its_hold(rtl_states):
+    library = TYPICAL.replace("L H : - : N", "L H : - : L")
+    assert slice_.check_voter_cells(rtl_states, MAPPING, library) == [
+        "dmr_selfvoter: ibdual_sv_1 differs from the RTL at (0, 1, 1) (a, b, z)"]
+
+
+def test_majority_function_that_ignores_a_pair(rtl_states):
+    library = TYPICAL.replace('"A&B | B&C | C&A"', '"A&B | B&C"')
+    assert slice_.check_voter_cells(rtl_states, MAPPING, library) == [
+        "dmr_maj3: ibdual_maj3_1 differs from the RTL at (1, 0, 1, 0), (1, 0, 1, 1) (a, b, c, z)"]
+
+
+def test_mapping_faults(rtl_states):
+    unconnected = MAPPING.replace(".C(c), ", "")
+    assert slice_.check_voter_cells(rtl_states, unconnected, TYPICAL) == [
+        "dmr_maj3: ibdual_maj3_1 is connected to ['a', 'b', 'z']"]
+    with pytest.raises(SliceError, match="no module dmr_selfvoter"):
+        slice_.check_voter_cells(rtl_states, MAPPING.split("module dmr_selfvoter")[0], TYPICAL)
+    with pytest.raises(SliceError, match="no cell ibdual_sv_1"):
+        slice_.check_voter_cells(rtl_states, MAPPING, TYPICAL.replace("cell (ibdual_sv_1)", "cell (other)"))
+    with pytest.raises(SliceError, match="unread statetable row"):
+        slice_.check_voter_cells(rtl_states, MAPPING, TYPICAL.replace("H H : - : H", "H H : H"))

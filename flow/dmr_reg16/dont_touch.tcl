@@ -1,6 +1,7 @@
 # Every voter cell is made dont_touch, so that the resizer neither removes nor
 # resizes it. That needs three workarounds:
-#  - global_connect skips dont_touch instances, so rails are joined first
+#  - global_connect skips dont_touch instances, so rails are joined before
+#    any cell is marked
 #  - buffer_ports skips a port with a dont_touch load, and clock tree
 #    synthesis stops with ODB-0370 when it reconnects one, so each clock and
 #    reset port gets its port buffer here
@@ -8,10 +9,6 @@
 #    beside other loads, so each clock and reset net that feeds a voter gets
 #    one buffer in front of its flip-flops, and the trees grow from there
 # The inserted buffers are dont_touch too, or remove_buffers would take them out.
-add_global_connection -net VDD -pin_pattern {^VDD$} -power
-add_global_connection -net VSS -pin_pattern {^VSS$} -ground
-global_connect
-
 set block [ord::get_db_block]
 
 proc is_voter {inst} {
@@ -93,6 +90,10 @@ foreach net [$block getNets] {
     error "dont_touch.tcl: [$net getName] feeds voters and [llength [load_pins $net 0]] other loads"
   }
 }
+
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
 
 set voters 0
 foreach inst [$block getInsts] {
