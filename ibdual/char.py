@@ -10,6 +10,8 @@ from ibdual import liberty, spice
 from ibdual.rules import ROOT
 
 LIMITS = ROOT / "signoff" / "ibdual.limits.toml"
+CONFIG = ROOT / "signoff" / "ibdual.toml"
+CONDITIONS = ("process", "vdd", "temp")
 
 # a straight ramp whose 20% to 80% time is the index slew
 RAMP_PER_SLEW = 1 / 0.6
@@ -28,15 +30,30 @@ class CharError(Exception):
     pass
 
 
-def corner(name, limits=LIMITS):
-    try:
-        data = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharError(f"{limits}: {error}") from None
-    for entry in data.get("corner", []):
-        if entry.get("name") == name:
-            return entry
-    raise CharError(f"{limits}: no corner {name}")
+def corner(name, files=(LIMITS, CONFIG)):
+    # signoff adds the files up, so an entry may not change what another gave
+    found = {}
+    for path in files:
+        try:
+            data = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CharError(f"{path}: {error}") from None
+        for entry in data.get("corner", []):
+            if entry.get("name") != name:
+                continue
+            for key, value in entry.items():
+                if found.setdefault(key, value) != value:
+                    raise CharError(f"{path}: corner {name} gives {key} = {value!r}, not {found[key]!r}")
+    if not found:
+        raise CharError(f"{', '.join(str(path) for path in files)}: no corner {name}")
+    missing = [key for key in CONDITIONS if key not in found]
+    if missing:
+        raise CharError(f"corner {name} has no {', '.join(missing)}")
+    numbers = [found["vdd"], found["temp"]]
+    if not isinstance(found["process"], str) or any(isinstance(value, bool) or not isinstance(value, (int, float))
+                                                    for value in numbers):
+        raise CharError(f"corner {name}: process must be a name, vdd and temp numbers")
+    return found
 
 
 def pininfo(cdl, name):

@@ -73,6 +73,32 @@ def test_unknown_corner_fails():
         char.corner("nocorner")
 
 
+def test_locked_conditions_join_the_project_entry():
+    typical = char.corner("typ_1p20V_25C")
+    assert (typical["process"], typical["vdd"], typical["temp"]) == ("tt", 1.2, 25)
+    assert typical["lib"] == ["lib/ibdual_typ_1p20V_25C.lib"]
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(CharError, match="No such file"):
+        char.corner("fast_1p32V_m40C", [char.LIMITS, tmp_path / "ibdual.toml"])
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('name = "fast_1p32V_m40C"\nprocess = "ff"\nvdd = 1.32\ntemp = ', "Invalid value"),
+    ('name = "fast_1p32V_m40C"\nprocess = "ff"\ntemp = -40', "has no vdd"),
+    ('name = "fast_1p32V_m40C"\nprocess = "ff"\nvdd = "1.32 V"\ntemp = -40', "vdd and temp numbers"),
+    ('name = "fast_1p32V_m40C"\nprocess = 3\nvdd = 1.32\ntemp = -40', "process must be a name"),
+    ('name = "typ_1p20V_25C"\nprocess = "ff"', "gives process = 'ff', not 'tt'"),
+])
+def test_garbled_configuration_fails(tmp_path, entry, message):
+    config = tmp_path / "ibdual.toml"
+    config.write_text(f"[[corner]]\n{entry}\n")
+    name = "typ_1p20V_25C" if "typ_" in entry else "fast_1p32V_m40C"
+    with pytest.raises(CharError, match=message):
+        char.corner(name, [char.LIMITS, config])
+
+
 def test_arcs_of_an_inverter_and_a_gate():
     assert char.arcs({"Y": "!A"}, ["A"], ["Y"]) == [("Y", "A", {}, "negative_unate")]
     found = char.arcs({"X": "A&B | C"}, ["A", "B", "C"], ["X"])
