@@ -2,7 +2,7 @@ PYTHON ?= python3
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(basename $(notdir $(wildcard layout/ibdual_*.py)))
 LOGIC_CELLS := $(filter-out ibdual_tap_% ibdual_fill_%,$(CELLS))
-CORNERS := typ_1p20V_25C slow_1p08V_125C
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 JOBS ?= $(shell nproc)
 
 export PYTHONPATH := $(CURDIR)
@@ -52,7 +52,7 @@ build/extracted/%.spice: build/gds/%.gds cdl/%.cdl signoff/ibdual.toml
 	signoff extract signoff/ibdual.toml $*
 	@test -s $@ || { echo "$@: signoff extract wrote no netlist"; exit 1; }
 
-build/lib/ibdual_%.lib: $(EXTRACTED) $(LEF) $(LOGIC_CELLS:%=cdl/%.cdl) lib/cells.toml signoff/ibdual.limits.toml $(wildcard ibdual/*.py)
+build/lib/ibdual_%.lib: $(EXTRACTED) $(LEF) $(LOGIC_CELLS:%=cdl/%.cdl) lib/cells.toml signoff/ibdual.limits.toml signoff/ibdual.toml $(wildcard ibdual/*.py)
 	@mkdir -p $(@D)
 	$(PYTHON) -m ibdual.char --corner $* --jobs $(JOBS) --out $@
 

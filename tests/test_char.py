@@ -73,6 +73,14 @@ def test_unknown_corner_fails():
         char.corner("nocorner")
 
 
+def test_fast_corner_comes_from_the_project_file():
+    fast = char.corner("fast_1p32V_m40C")
+    assert (fast["process"], fast["vdd"], fast["temp"]) == ("ff", 1.32, -40)
+    assert fast["lib"] == ["lib/ibdual_fast_1p32V_m40C.lib"]
+    with pytest.raises(CharError, match="no corner fast_1p32V_m40C"):
+        char.corner("fast_1p32V_m40C", [char.LIMITS])
+
+
 def test_locked_conditions_join_the_project_entry():
     typical = char.corner("typ_1p20V_25C")
     assert (typical["process"], typical["vdd"], typical["temp"]) == ("tt", 1.2, 25)
