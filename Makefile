@@ -52,7 +52,7 @@ build/extracted/%.spice: build/gds/%.gds cdl/%.cdl signoff/ibdual.toml
 	signoff extract signoff/ibdual.toml $*
 	@test -s $@ || { echo "$@: signoff extract wrote no netlist"; exit 1; }
 
-build/lib/ibdual_%.lib: $(EXTRACTED) $(LEF) $(LOGIC_CELLS:%=cdl/%.cdl) lib/cells.toml signoff/ibdual.limits.toml $(wildcard ibdual/*.py)
+build/lib/ibdual_%.lib: $(EXTRACTED) $(LEF) $(LOGIC_CELLS:%=cdl/%.cdl) lib/cells.toml signoff/ibdual.limits.toml signoff/ibdual.toml $(wildcard ibdual/*.py)
 	@mkdir -p $(@D)
 	$(PYTHON) -m ibdual.char --corner $* --jobs $(JOBS) --out $@
 
