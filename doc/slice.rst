@@ -24,5 +24,111 @@ port                    width  direction  description
 ======================  =====  =========  ==========================================
 
 The RTL is ``rtl/dmr_reg16.v``. The voters are the modules ``dmr_maj3`` and
-``dmr_selfvoter``, kept as hierarchy, and a mapping file of each variant
-replaces them with cells.
+``dmr_selfvoter``, kept as hierarchy, and the flip-flops carry ``keep``, so
+that synthesis cannot merge the copies. The testbench ``sim/dmr_reg16_tb.sv``
+checks both outputs against a model of the three copies in every cycle.
+
+Variants
+--------
+
+One RTL serves both variants. After the RTL is read, the flow's
+``flow/dmr_reg16/voters.tcl`` deletes the two voter modules and reads the
+variant's mapping file in their place.
+
+=======  ==========================  ===========================================  ========
+variant  mapping file                voters                                       rows
+=======  ==========================  ===========================================  ========
+kit      ``rtl/dmr_voters_kit.v``    ``sg13g2_o21ai_1`` and two ``sg13g2_nand2_1``  CoreSite
+ibdual   ``rtl/dmr_voters_ibdual.v`` ``ibdual_maj3_1``, ``ibdual_sv_1``             hybrid
+=======  ==========================  ===========================================  ========
+
+The kit self-voter is the MAJ3 structure with its output fed back into the
+o21ai's B1 input. OpenSTA cuts each loop at the first of its gates in the
+netlist, so the mapping writes the o21ai first and names the gates
+``feedback``, ``match`` and ``out``, which keeps that order in the database.
+The SDC disables the ``feedback`` gate's B1 to Y arc by name, and
+``tests/test_slice.py`` holds ``report_disabled_edges`` on the routed kit
+slice to exactly those 18 arcs, each both disabled and cut.
+
+Timing constraints
+------------------
+
+``flow/dmr_reg16/dmr_reg16.sdc`` serves both variants and the flow. It takes
+its numbers from the slice's specification: a 5.0 ns clock on ``clk_a`` and
+``clk_b``, 1.0 ns of setup uncertainty (W_SET) and 0.05 ns of hold
+uncertainty, and inputs that stay valid 1.2 ns after each rising edge and
+settle by 2.5 ns. Each copy's inputs and output are timed against its own
+clock. Port delays count from the mean clock arrival at the registers, through
+``at_mean_arrival`` of signoff's ``sdc.tcl``, so the flow reads the SDC again
+after clock tree synthesis, before timing repair.
+
+Flow
+----
+
+Both variants run through the same OpenROAD-flow-scripts configuration,
+``flow/dmr_reg16/config.mk``, with the same libraries, die (200 by 200 um),
+core, clock tree arguments and repair settings. They differ only in the
+mapping file, the rows (``ibdual_hybrid_site`` for the ibdual variant) and
+the fill cells (``ibdual_fill_1`` and ``ibdual_fill_2`` join the kit's in
+the ibdual variant). No tap cell is placed.
+
+Every voter cell is ``dont_touch``, so that the resizer neither removes nor
+resizes it, and the ibdual cells are ``dont_use``. OpenROAD cannot rewire a
+``dont_touch`` pin: ``buffer_ports`` skips a port that drives one, clock tree
+synthesis stops with ODB-0370 when it reaches one, and ``repair_design``
+stops with RSZ-3006 on a net that has one beside other loads. The floorplan
+hook ``flow/dmr_reg16/dont_touch.tcl`` therefore inserts one ``sg13g2_buf_4``
+at each clock and reset port (``clk_a_port`` and so on) and one in front of
+the flip-flops of each clock and reset net behind the voters (``clk_a_root``
+to ``rst_n_c_root``). These ten buffers are ``dont_touch`` as well, and stop
+the flow if any other net mixes voter pins with eight or more other loads.
+
+Clock tree synthesis builds the trees of ``clk_a_root_out``,
+``clk_b_root_out`` and ``clk_c_root_out`` with ``-no_insertion_delay``. A
+tree through the kit's looped self-voter crashes the tree builder, and
+``repair_design`` leaves a clock net alone, which had left copy C's clock
+with a fanout of 16. With the root buffer in front of the flip-flops, the
+self-voted clock gets its own tree in both variants. The reset trees are
+left to ``repair_design``.
+
+``make slice`` runs the flow of each variant in an empty folder and then
+``python3 -m ibdual.slice check``, which fails if a voter cell of the
+synthesised netlist is missing or changed in the final layout, if the voter
+counts differ from the mapping's (50 o21ai and 100 nand2 cells for the kit,
+32 MAJ3 and 18 self-voter cells for ibdual), if a tap cell or an unplaced
+cell is found, or if an ibdual row has an empty site.
+
+Sign-off
+--------
+
+``signoff/dmr_reg16.toml`` is one configuration with the variable
+``variant``. It includes the locked specification and
+``signoff/dmr_reg16_VARIANT.toml``: the kit part lists the self-voters'
+loops, and the ibdual part names the ibdual views as the platform's and the
+ibdual Liberty of each corner. The ibdual variant gets a whole run, and the
+kit variant, as the reference, the groups that can differ on the same RTL::
+
+   signoff run signoff/dmr_reg16.toml -D variant=ibdual
+   signoff run signoff/dmr_reg16.toml -D variant=kit --only gatesim,logic,timing,layout
+
+signoff's ``rtl`` check takes ``ibdual_sv_1``, a cell whose Liberty has a
+statetable, for a macro, and cannot match it to the RTL's self-voter loop, so
+the registers of copy C and the clock and reset of copy C fail there. The
+smallest own check stands in: ``python3 -m ibdual.slice cells`` proves with
+Yosys, case by case, that ``ibdual_maj3_1`` and ``ibdual_sv_1``, connected as
+``rtl/dmr_voters_ibdual.v`` connects them, take exactly the states that the
+RTL's ``dmr_maj3`` and ``dmr_selfvoter`` allow, at every corner's Liberty.
+signoff's ``equiv`` check proves the final netlist equal to the synthesised
+one.
+
+Kit and ibdual variants compared
+--------------------------------
+
+``make signoff`` runs ``python3 -m ibdual.slice path`` on each variant,
+which reports the worst path of bit 5 from copy A through ``vote_a``, the
+multiplexer and ``data_vote`` to copy C on the extracted slice at the slow
+corner, and then ``python3 -m ibdual.slice compare``. ``make slice-doc``
+writes the comparison below.
+
+
+.. generated by python3 -m ibdual.slice compare

@@ -41,9 +41,10 @@ endif
 export DONT_USE_CELLS += ibdual_*
 export PRE_FLOORPLAN_TCL = $(IBDUAL)/flow/dmr_reg16/dont_touch.tcl
 
-# Copy C's clock comes through a self-voter, a loop of gates in the kit
-# variant, on which clock tree synthesis crashes. Both variants build trees
-# for clk_a and clk_b alone and leave clk_c to repair_design.
+# Clock tree synthesis crashes on a tree that runs through the kit variant's
+# looped self-voter, and repair_design leaves clock nets alone. Both variants
+# build trees below the root buffers of dont_touch.tcl, behind the voters,
+# with no insertion delay.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
   -distance_between_buffers 100 -clk_nets {clk_a_root_out clk_b_root_out clk_c_root_out} -no_insertion_delay
 
