@@ -308,3 +308,16 @@ including each high input, for each input state.
      - ss
      - 1.08 V
      - 125 C
+   * - fast_1p32V_m40C
+     - ff
+     - 1.32 V
+     - -40 C
+
+The fast Liberty is compared with the kit's own in
+``tests/test_kit_inverter.py``. ``ibdual_inv_1`` and ``sg13g2_inv_1`` have the
+same devices, and at 0.0966 ns and 0.3 pF the load sets both delays. There
+the Liberty committed in 9fc0d54 gives 570.0 ps rising and 486.0 ps falling,
+against 585.9 ps and 506.5 ps in the kit's
+``sg13g2_stdcell_fast_1p32V_m40C.lib``. The test holds each delay within 10%
+of the kit's and the ratio of rise to fall within 5% of the kit's ratio, so a
+doubled table or a swapped edge fails it.
