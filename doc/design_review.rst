@@ -118,7 +118,7 @@ pex, lef, original, logic, liberty, arcs, spec, faults, rebuilt and routed).
      - sv_set hits either input in the agreed states (A = B = Z). The
        datasheet shows the held-state case separately.
      - sv_set at both corners, with one held-state case printed beside it.
-     - sv_set runs in signoff's spec check at both corners and prints the
+     - sv_set runs in signoff's spec check at every corner and prints the
        held-state case as ``sv_set.held_dev_mv``, with no bound (1081 mV at
        the slow corner).
    * - DR9

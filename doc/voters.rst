@@ -102,7 +102,7 @@ and an inverter drives Z from it. A is next to ``store`` in both stacks.
 While the copies disagree, neither stack conducts and a keeper holds
 ``store``. The keeper is a weak inverter from Z back to ``store``, an NMOS
 and a PMOS of 0.15/0.13 um, the least device of the kit. The stacks write
-over it at both corners of the library, and at the slow corner it holds ``store`` against a
+over it at every corner of the library, and at the slow corner it holds ``store`` against a
 strike of 5 fC (sv_hold). The keepers are narrow channels that join the two
 parts of each device strip, so that the strips stay at full width for the
 stacks and the inverter.
@@ -129,45 +129,54 @@ Hardening and speed
 
 Each figure below was printed by the benches in the spec check of ``signoff
 run signoff/ibdual.toml`` on extracted netlists, post-processed by
-``ibdual.seu``, in the ``.ci/run`` of commit 36af4cf on a clean clone.
+``ibdual.seu``. The typical and slow figures come from the ``.ci/run`` of
+commit 36af4cf on a clean clone, and the fast figures from a whole signoff
+run of commit 91238f3 in a work tree, after ``make lib verilog``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 28
+   :widths: 24 12 14 12 12 26
 
    * - figure
      - typ_1p20V_25C
      - slow_1p08V_125C
+     - fast_1p32V_m40C
      - bound
      - case
    * - ``sv_set.out_dev_mv``
      - 75.7 mV
      - 95.9 mV
+     - 49.9 mV
      - at most 100 mV
      - hit on A in the agreed state 1, 1 fF on Z
    * - ``sv_set.held_dev_mv``
      - 1201 mV
      - 1081 mV
+     - 1321 mV
      - none
      - the held state above; Z switches by the supply
    * - ``sv_hold.out_dev_mv``
      - 0.00005 mV
      - 0.0006 mV
+     - 0.00005 mV
      - at most 100 mV
      - after 100 ns of hold
    * - ``sv_hold.peak_dev_mv``
      - 9.5 mV
      - 15.3 mV
+     - 6.4 mV
      - none
      - during the strike
    * - ``voter_speed.maj3_ratio``
      - not run
      - 0.771 (211 ps against 274 ps)
+     - not run
      - at most 1.0
      - slowest arc of each voter
    * - ``voter_speed.sv_ratio``
      - not run
      - 0.852 (260 ps against 305 ps)
+     - not run
      - at most 1.0
      - slowest arc of each voter
 
