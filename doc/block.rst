@@ -43,7 +43,8 @@ Files
        ``lef/ibdual_hybrid_site.lef``
      - OpenROAD, after the kit's technology and cell LEF
    * - Liberty
-     - ``lib/ibdual_typ_1p20V_25C.lib``, ``lib/ibdual_slow_1p08V_125C.lib``
+     - ``lib/ibdual_typ_1p20V_25C.lib``, ``lib/ibdual_slow_1p08V_125C.lib``,
+       ``lib/ibdual_fast_1p32V_m40C.lib``
      - Yosys and OpenSTA, beside the kit's Liberty of the same corner name
    * - GDS
      - ``build/gds/CELL.gds``, made by ``make layouts``
@@ -54,10 +55,10 @@ Files
 
 In OpenROAD-flow-scripts the LEF files go in ``ADDITIONAL_LEFS``, the GDS
 files in ``ADDITIONAL_GDS`` and the Liberty files in the platform's
-per-corner variables (``ADDITIONAL_TYP_LIBS``, ``ADDITIONAL_SLOW_LIBS``). In
-a run, ``ADDITIONAL_LIBS`` alone left an extra cell unknown to synthesis. The
-IHP platform sets ``PLACE_SITE`` after the design's configuration is read, so
-the design sets it with ``override``.
+per-corner variables (``ADDITIONAL_TYP_LIBS``, ``ADDITIONAL_SLOW_LIBS``,
+``ADDITIONAL_FAST_LIBS``). In a run, ``ADDITIONAL_LIBS`` alone left an extra
+cell unknown to synthesis. The IHP platform sets ``PLACE_SITE`` after the
+design's configuration is read, so the design sets it with ``override``.
 
 Flow settings
 -------------
@@ -188,6 +189,8 @@ What the flow leaves out
 The test block proves placement, routing, fill, DRC and LVS of the cells in
 hybrid rows. Its timing is analysed at the typical corner only, with no
 signoff check of timing, and antennas and metal density are not checked.
+Its configuration gives the flow the typical and slow Liberty files, not the
+fast one.
 Metal density fill (``USE_FILL``), an IO ring and a seal ring are not added.
 The kit's own DRC and LVS targets of the flow are not used, since signoff
 runs the kit's decks on the GDS.

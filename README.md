@@ -10,7 +10,7 @@ Two commands do all the work from a clean clone:
 
 | command | what it does |
 |---|---|
-| `make` | builds every view of every cell under `build/` (GDS, LEF, extracted netlists, Liberty at both corners and Verilog) and routes the test block in `build/cellblock/` |
+| `make` | builds every view of every cell under `build/` (GDS, LEF, extracted netlists, Liberty at the typical, slow and fast corners and Verilog) and routes the test block in `build/cellblock/` |
 | `make test` | runs the tests and then the whole sign-off run, `signoff run signoff/ibdual.toml` |
 
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones, for a commit. `.ci/run` installs what the tests use and runs `make test`.
