@@ -311,6 +311,68 @@ def run_loop_cuts(odb, root=ROOT):
     return disabled_edges(result.stdout.split("LOOP_CUTS", 1)[1], f"report_disabled_edges on {odb}")
 
 
+REACH_SCRIPT = """read_db $::env(LOOP_ODB)
+proc loads {iterm} {
+  set found {}
+  foreach load [[$iterm getNet] getITerms] {
+    if {[$load isInputSignal]} { lappend found $load }
+  }
+  return $found
+}
+foreach inst [[ord::get_db_block] getInsts] {
+  if {![string match {*data_vote.feedback} [string map {\\\\ {}} [$inst getName]]]} continue
+  set front [list [$inst findITerm Y]]
+  set seen {}
+  set reached {}
+  for {set depth 0} {$depth < 4} {incr depth} {
+    set next {}
+    foreach output $front {
+      foreach load [loads $output] {
+        set cell [$load getInst]
+        if {[[$cell getMaster] isSequential]} {
+          lappend reached "[$cell getName]/[[$load getMTerm] getName]"
+        } elseif {$cell ni $seen} {
+          lappend seen $cell
+          foreach pin [$cell getITerms] {
+            if {[$pin isOutputSignal]} { lappend next $pin }
+          }
+        }
+      }
+    }
+    set front $next
+  }
+  puts "REACH [$inst getName] [join $reached { }]"
+}
+"""
+
+
+def feedback_reach(odb):
+    """{bit: flip-flop pins} that each data self-voter's o21ai reaches within four cells."""
+    if not Path(odb).is_file():
+        raise SliceError(f"{odb}: the kit variant's database is missing")
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "/dev/stdin"], input=REACH_SCRIPT,
+                            env=dict(os.environ, LOOP_ODB=str(odb)), capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        raise SliceError(f"tracing the self-voters of {odb} failed\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    reach = {}
+    for line in result.stdout.splitlines():
+        if line.startswith("REACH "):
+            fields = line.split()
+            bit = re.match(r"slice\[(\d+)\]\.data_vote\.feedback$", plain(fields[1]))
+            if not bit:
+                raise SliceError(f"tracing the self-voters of {odb}: unread line {line!r}")
+            reach[int(bit.group(1))] = [plain(pin) for pin in fields[2:]]
+    return reach
+
+
+def check_reach(reach):
+    errors = [f"bit {bit}: no data self-voter" for bit in range(BITS) if bit not in reach]
+    for bit, pins in sorted(reach.items()):
+        if not any(re.fullmatch(rf"slice\[{bit}\]\.copy_c\S*/D", pin) for pin in pins):
+            errors.append(f"bit {bit}: the self-voter's o21ai reaches {', '.join(pins) or 'no flip-flop'}, not copy C's D")
+    return errors
+
+
 # voter cells against the RTL's voter modules
 
 VOTER_MODULES = {"dmr_maj3": ("a", "b", "c"), "dmr_selfvoter": ("a", "b")}

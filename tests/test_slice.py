@@ -277,6 +277,24 @@ def test_kit_loops_cut_at_the_feedback_arcs():
     assert slice_.check_loop_cuts(found) == []
 
 
+def test_reach_of_each_self_voter():
+    reach = {bit: [f"slice[{bit}].copy_c$_DFF_PN0_/D"] for bit in range(16)}
+    assert slice_.check_reach(reach) == []
+    reach[7] = ["slice[7].copy_a$_DFF_PN0_/D"]
+    del reach[12]
+    assert slice_.check_reach(reach) == [
+        "bit 12: no data self-voter",
+        "bit 7: the self-voter's o21ai reaches slice[7].copy_a$_DFF_PN0_/D, not copy C's D"]
+    reach[7] = ["slice[8].copy_c$_DFF_PN0_/D"]
+    assert "bit 7" in slice_.check_reach(reach)[1]
+
+
+def test_kit_self_voters_reach_copy_c():
+    reach = slice_.feedback_reach(ROOT / "build" / "dmr_reg16-kit" / "dmr_reg16.odb")
+    assert sorted(reach) == list(range(16))
+    assert slice_.check_reach(reach) == []
+
+
 # the routed slices
 
 @pytest.mark.parametrize("variant", slice_.VARIANTS)
