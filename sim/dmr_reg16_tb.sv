@@ -309,7 +309,6 @@ module dmr_reg16_tb;
   initial begin
     void'($value$plusargs("period_ns=%f", period_ns));
     void'($value$plusargs("test=%s", test));
-    void'($value$plusargs("seed=%d", seed));
     settle();
 
     fork
