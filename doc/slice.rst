@@ -26,3 +26,39 @@ port                    width  direction  description
 The RTL is ``rtl/dmr_reg16.v``. The voters are the modules ``dmr_maj3`` and
 ``dmr_selfvoter``, kept as hierarchy, and a mapping file of each variant
 replaces them with cells.
+
+Testbench
+---------
+
+The testbench ``sim/dmr_reg16_tb.sv`` drives ``clk_a`` and ``clk_b`` from one
+net at the period given by ``+period_ns``. It launches ``d_a``, ``d_b``,
+``we_a`` and ``we_b`` on the falling edge and changes the resets a quarter
+period after the rising edge. A reference model of the three copies, the data
+self-voter of each bit and the reset self-voter predicts the voted value.
+``q_a`` and ``q_b`` are compared with it, and with each other, at every
+falling edge.
+
+==================  ===========================================================
+run                 stimulus
+==================  ===========================================================
+``+test=workload``  writes and reads of both polarities, equal and unequal
+                    enables and data, each copy's reset held alone during
+                    unequal writes, then mixed traffic with rare resets
+``+test=resets``    the same reset sequences with longer traffic, then mixed
+                    traffic with a reset change every few cycles
+==================  ===========================================================
+
+The two inputs of a self-voter must never trade values at the same instant
+(``next_a`` rising while ``next_b`` falls), because the held value then
+depends on which input moves first. The testbench writes such a bit in one
+copy only, and it never moves ``rst_n_a`` and ``rst_n_b`` in opposite
+directions together.
+
+Copy C never disagrees alone with copies A and B. Whenever copies A and B
+take the same value, their D inputs agree at that edge, so copy C takes it
+too, and copy C is held in reset only while copy A or copy B is. A MAJ3 fault
+that shows only when copy C disagrees alone (for example the ``a & b`` term
+stuck at 0) cannot reach ``q_a`` or ``q_b``.
+Faults of the clock self-voter that show only while ``clk_a`` and ``clk_b``
+differ cannot reach them either, since both clocks come from one net.
+Mutation testing can leave such faults as survivors.
