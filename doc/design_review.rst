@@ -2,16 +2,19 @@ Design review findings
 ======================
 
 The design review of the plan read it against the requirements in one round,
-and later readings added DR15 to DR19. Each finding is listed below with the
+and later readings added DR15 to DR24. Each finding is listed below with the
 test or run in this repository that is to check it, and with whether that
 test or run exists yet. The figures in the failing cases come from the kit's
 rule values and from short OpenSTA, OpenROAD, Yosys and schematic-level
 ngspice runs made for the review, not from the cells of this library.
 
 The template, ``ibdual_inv_1``, ``ibdual_tap_1``, ``ibdual_maj3_1``,
-``ibdual_sv_1``, ``ibdual_fill_1``, ``ibdual_fill_2`` and the routed test
-block are built so far. Their signoff checks run in CI (drc, abutment, lvs,
-pex, lef, original, logic, liberty, arcs, spec, faults, rebuilt and routed).
+``ibdual_sv_1``, ``ibdual_fill_1``, ``ibdual_fill_2``, the routed test
+block and the kit and ibdual variants of the register slice are built so far.
+The library's signoff checks run in CI (drc, abutment, lvs, pex, lef,
+original, logic, liberty, arcs, spec, faults, rebuilt and routed), and so do
+the slice's whole run on the ibdual variant and the kit variant's gatesim,
+logic, timing and layout groups.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +35,12 @@ pex, lef, original, logic, liberty, arcs, spec, faults, rebuilt and routed).
        self-voted copy for C each drive a tree of their own.
      - The injection list pulses the reset net of each copy with slow and
        fast SDF.
-     - Not built yet (slice and injection test).
+     - ``rtl/dmr_reg16.v`` has ``rst_n_a``, ``rst_n_b`` and the self-voted
+       ``rst_n_c``, and both routed variants give each a tree of its own
+       behind ``rst_n_a_root``, ``rst_n_b_root`` and ``rst_n_c_root``. The
+       testbench holds one copy's reset low during unequal writes, and
+       signoff's bench and mutants checks pass on it. The injection test is
+       not built yet.
    * - DR2
      - Flip-flops A, B and C of a bit share one clock leaf. A strike on it
        shortly after a write edge gives a second edge while every D input
@@ -42,7 +50,10 @@ pex, lef, original, logic, liberty, arcs, spec, faults, rebuilt and routed).
        C each drive a tree of their own.
      - Injection of an extra edge on the clock leaves of each copy, 0.3 ns
        to 1.2 ns after a write edge.
-     - Not built yet (slice and injection test).
+     - Both routed variants give ``clk_a``, ``clk_b`` and the self-voted
+       ``clk_c`` a tree of their own, built by clock tree synthesis below
+       ``clk_a_root``, ``clk_b_root`` and ``clk_c_root``. The injection test
+       is not built yet.
    * - DR3
      - Side strips 0.30 um wide leave 0.18 um of Activ space (Act_b 0.21 um)
        and 0.12 um of pSD space (pSD_b 0.31 um) across one empty site.
@@ -73,7 +84,11 @@ pex, lef, original, logic, liberty, arcs, spec, faults, rebuilt and routed).
        puts ``ibdual_*`` in ``DONT_USE_CELLS``. ``python3 -m ibdual.block``,
        run by ``make block`` and by ``tests/test_block.py``, finds the count
        of each ibdual master equal in the synthesised netlist and the final
-       DEF. The guard gates and the slice flow are not built yet.
+       DEF. In the slice, every voter cell and the ten port and root buffers
+       are ``dont_touch``, and ``python3 -m ibdual.slice check``, run by
+       ``make slice`` and by ``tests/test_slice.py``, finds every voter
+       instance of the synthesised netlist unchanged in the final DEF of
+       both variants. The guard gates are not built yet.
    * - DR5
      - The ibdual slice can need more cell area than the kit slice. An
        ibdual MAJ3 X1 of 10 sites is larger than the kit voter (24.19 um2
@@ -87,7 +102,10 @@ pex, lef, original, logic, liberty, arcs, spec, faults, rebuilt and routed).
      - No tap cells in blocks is the tap policy of the template, because
        every cell carries its rings. ``ibdual_maj3_1`` is 9 sites
        (21.77 um2) and ``ibdual_sv_1`` 7 sites (16.93 um2), as signoff's lef
-       check reads their LEF sizes. The slice comparison is not built yet.
+       check reads their LEF sizes. Neither slice variant places a tap cell,
+       which ``python3 -m ibdual.slice check`` holds. The comparison in
+       :doc:`slice` gives the cell area of voters, buffers and the whole
+       slice with a table per master.
    * - DR6
      - CI cannot end within 60 minutes on a 2-core machine. Characterising
        every point separately and searching Qcrit on every node and state
@@ -109,7 +127,13 @@ pex, lef, original, logic, liberty, arcs, spec, faults, rebuilt and routed).
        disables its feedback arc by name.
      - ``report_disabled_edges`` lists exactly those arcs, and each o21ai
        output reaches a flip-flop C.
-     - Not built yet (kit slice).
+     - ``rtl/dmr_voters_kit.v`` writes the o21ai first and names it first,
+       and the SDC disables its B1 to Y arc on all 18 self-voters.
+       ``tests/test_slice.py`` runs ``report_disabled_edges`` on the routed
+       kit slice and finds exactly those 18 arcs, each disabled and cut, and
+       traces each data self-voter's o21ai through its output gate to the D
+       pin of its bit's copy C. signoff's constrained check passes on the
+       kit variant.
    * - DR8
      - An sv_set bench that hits every state fails a correct C-element. In
        the held state A = 1, B = 0, Z = 0, a hit on B makes the inputs agree
@@ -207,9 +231,10 @@ Later findings
 --------------
 
 DR15 to DR18 come from a second reading of the plan against the
-specification, with nothing simulated, and DR19 from the kit's DRC on the
-first two cells. DR15 to DR18 concern parts that are not built yet, so each
-stands on the pending list under its own ``miss:`` row until its part lands.
+specification, with nothing simulated, DR19 from the kit's DRC on the first
+two cells, and DR20 to DR24 from a reading of the slice's sign-off plan with
+a short OpenSTA probe of kit gates. A finding whose part is not built yet
+stands on the pending list under its own ``miss:`` row until the part lands.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +257,10 @@ stands on the pending list under its own ``miss:`` row until its part lands.
        delay.
      - The injection test delays the ``clk_a`` and ``clk_b`` roots by W_SET
        during writes of both polarities.
-     - Not built yet (slice and injection test), listed as
+     - The ports' hold requirement is built. The SDC sets a minimum input
+       delay of 1.2 ns on ``d``, ``we`` and ``rst_n`` of each copy, and
+       signoff's timing check holds both variants' hold slack at every
+       corner. The injection half is not built yet and stays listed as
        ``miss:review2_clock_edge_write``.
    * - DR16
      - Clock, reset, enable and repair buffers belong to no bit. A leaf
@@ -287,3 +315,69 @@ stands on the pending list under its own ``miss:`` row until its part lands.
        any ibdual row. signoff's routed check runs the kit's DRC on the
        block with no violation. The unfilled case stays as
        ``miss:dr3_nwell_two_site_gap``.
+   * - DR20
+     - The port window [1.2, 1.5] ns at a 4.0 ns clock could not be met. A
+       writer that holds ``d`` and ``we`` 1.2 ns must launch on the falling
+       edge, and settles at about 2.35 ns at the slow corner, and the port
+       path to copy C did not fit the rest of the period.
+     - high
+     - The writer launches on the falling edge, inputs settle by 2.5 ns, and
+       the clock is 5.0 ns.
+     - The slice's signoff timing at every corner.
+     - Both variants pass signoff's slack, sdc and constrained checks at the
+       slow, typical and fast corners with a 5.0 ns clock and input delays of
+       1.2 ns (minimum) and 2.5 ns (maximum). The figures are in
+       :doc:`slice`.
+   * - DR21
+     - OpenSTA cuts each loop of the kit's self-voter at an arc of its own
+       choice. With the nand2 that reads both inputs first in the netlist, it
+       cut the output nand2's input from the o21ai and timed the falling
+       output through the wrong gate, 0.11 ns early at the slow corner.
+     - medium
+     - The kit mapping writes the o21ai first, and the SDC disables its B1
+       to Y arc by name.
+     - A test that ``report_disabled_edges`` on the final netlist lists
+       exactly the o21ai feedback arcs.
+     - The first routed kit slice named the nand2 reading both inputs
+       ``both``, which sorted ahead of ``feedback`` in the database, and
+       signoff's constrained check found the loops cut at ``out`` A to Y.
+       The gate was renamed ``match``. ``tests/test_slice.py`` now finds
+       exactly the 18 feedback arcs, each disabled and cut.
+   * - DR22
+     - The kit variant needs clock trees for ``clk_a`` and ``clk_b`` only,
+       since clock tree synthesis crashes on the looped self-voter, while
+       the ibdual variant would build copy C's tree too. Buffers then differ
+       by flow, not by voter, and copy C's clock lag moves the worst path.
+     - medium
+     - The same clock tree arguments for both variants, area reported for
+       voters, buffers and the whole, and voter delays read per arc on one
+       fixed bit.
+     - The comparison table of the slice.
+     - Both variants run one configuration with the same clock tree
+       arguments. A root buffer in front of each copy's flip-flops keeps the
+       loop out of the trees, so clock tree synthesis builds copy C's tree in
+       both. :doc:`slice` gives the areas of voters, buffers and the whole
+       slice, and the MAJ3 and self-voter delays on bit 5.
+   * - DR23
+     - Both voters read the same Q outputs, so ``q_a`` equals ``q_b``. A
+       mutant in one copy's enable or reset is outvoted unless the other two
+       copies disagree.
+     - high
+     - The bench writes with unequal enables and holds a single copy's reset
+       during unequal writes.
+     - signoff mutants on the ibdual variant.
+     - ``sim/dmr_reg16_tb.sv`` writes with unequal enables and data and
+       holds each copy's reset alone during unequal writes. signoff's
+       mutants check catches 30 of 30 mutants and 20 of 20 in control logic
+       on the ibdual variant. A MAJ3 fault that shows only when copy C
+       disagrees alone cannot reach an output, as :doc:`slice` explains.
+   * - DR24
+     - Two whole slice runs with bench, coverage and mutants, three corners
+       of characterisation and two flows exceed about 105 core-minutes.
+     - medium
+     - The bench stays near 10 s, the kit reference runs gatesim, logic,
+       timing and layout only, and the budget counts three corners.
+     - ``.ci/run`` stage times pinned to two cores.
+     - The bench takes about 2 s over its two runs. The kit variant runs
+       ``--only gatesim,logic,timing,layout``. The stage times are given in
+       the closing note of the issue.

@@ -11,4 +11,5 @@ them.
    template
    voters
    block
+   slice
    design_review

@@ -230,8 +230,115 @@ def voter_path(text, variant, bit=FIXED_BIT, source="voter path report"):
     blocks = [block for block in re.split(r"^Startpoint:", text, flags=re.M)[1:]]
     if not blocks or not all("data arrival time" in block for block in blocks):
         raise SliceError(f"{source}: no path in the report")
-    paths = [path_delays(block, variant, bit, source) for block in blocks]
+    paths = [dict(path_delays(block, variant, bit, source), block="Startpoint:" + block) for block in blocks]
     return min(paths, key=lambda path: path["slack"])
+
+
+# a hand calculation of each voter arc on the path, from the Liberty tables
+
+def braced(text, start):
+    """The text inside the braces that open at or after start."""
+    opening = text.index("{", start)
+    depth = 0
+    for index in range(opening, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            return text[opening + 1:index]
+    raise SliceError("unbalanced braces in the Liberty")
+
+
+def numbers(text):
+    return [float(value) for value in re.split(r"[\s,\\]+", text.replace('"', " ")) if value]
+
+
+def table_value(table, templates, slew, load):
+    """Bilinear interpolation, straight lines outside the grid, of a delay table at (slew, load)."""
+    template = re.match(r"\s*\(\s*(\w+)\s*\)", table[0]).group(1) if table[0] else None
+    body = table[1]
+    index_1 = re.search(r"index_1\s*\(\s*\"([^\"]+)\"", body)
+    index_2 = re.search(r"index_2\s*\(\s*\"([^\"]+)\"", body)
+    if (not index_1 or not index_2) and template not in templates:
+        raise SliceError(f"no template {template} in the Liberty")
+    index_1 = numbers(index_1.group(1)) if index_1 else templates[template][0]
+    index_2 = numbers(index_2.group(1)) if index_2 else templates[template][1]
+    values = numbers(re.search(r"values\s*\((.*?)\)\s*;", body, re.S).group(1))
+    if len(values) != len(index_1) * len(index_2):
+        raise SliceError("a delay table does not fill its grid")
+
+    def bracket(axis, value):
+        low = max(0, min(len(axis) - 2, sum(1 for point in axis if point <= value) - 1))
+        return low, (value - axis[low]) / (axis[low + 1] - axis[low])
+
+    row, across = bracket(index_1, slew)
+    column, down = bracket(index_2, load)
+    at = lambda i, j: values[i * len(index_2) + j]
+    return ((1 - across) * (1 - down) * at(row, column) + across * (1 - down) * at(row + 1, column)
+            + (1 - across) * down * at(row, column + 1) + across * down * at(row + 1, column + 1))
+
+
+def liberty_arcs(text, cell):
+    """[(related pin, output pin, {'rise': table, 'fall': table})] of a cell, and the library's templates."""
+    templates = {}
+    for match in re.finditer(r"lu_table_template\s*\(\s*(\w+)\s*\)", text):
+        body = braced(text, match.end())
+        found = [re.search(rf"{name}\s*\(\s*\"([^\"]+)\"", body) for name in ("index_1", "index_2")]
+        if all(found):
+            templates[match.group(1)] = [numbers(item.group(1)) for item in found]
+    start = re.search(rf"^\s*cell\s*\(\s*\"?{cell}\"?\s*\)", text, re.M)
+    if not start:
+        raise SliceError(f"the Liberty has no cell {cell}")
+    body = braced(text, start.end())
+    arcs = []
+    for pin in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)", body):
+        pin_body = braced(body, pin.end())
+        for timing in re.finditer(r"\btiming\s*\(\s*\)", pin_body):
+            timing_body = braced(pin_body, timing.end())
+            related = re.search(r"related_pin\s*:\s*\"?(\w+)\"?", timing_body)
+            tables = {}
+            for edge in ("rise", "fall"):
+                table = re.search(rf"\bcell_{edge}\s*(\(\s*\w*\s*\))", timing_body)
+                if table:
+                    tables[edge] = (table.group(1), braced(timing_body, table.end()))
+            if related and tables:
+                arcs.append((related.group(1), pin.group(1), tables))
+    return arcs, templates
+
+
+def hand_delays(block, variant, libraries, bit=FIXED_BIT, derate=1.05):
+    """[(pin, reported ns, Liberty ns)] for every voter cell arc of the bit on one reported path."""
+    lines = []
+    for line in block[:block.index("data arrival time")].splitlines():
+        match = re.match(r"^\s*((?:-?[\d.]+\s+)+)([v^])\s+(\S+)\s+\((\w+)\)\s*$", line)
+        if match:
+            lines.append((numbers(match.group(1)), match.group(2), plain(match.group(3)), match.group(4)))
+    found = []
+    for index, (values, edge, pin, master) in enumerate(lines):
+        instance, _, name = pin.rpartition("/")
+        if not VOTER.match(instance) or not instance.startswith(f"slice[{bit}].") or len(values) != 4:
+            continue
+        before = lines[index - 1]
+        if not before[2].startswith(instance + "/") or len(before[0]) != 3:
+            raise SliceError(f"{pin}: the report shows no input pin of {instance} before it")
+        related = before[2].rpartition("/")[2]
+        slew, load, delay = before[0][0], values[0], values[2]
+        library = next((text for text in libraries if re.search(rf"cell\s*\(\s*\"?{master}\"?\s*\)", text)), None)
+        if library is None:
+            raise SliceError(f"{master}: in no Liberty given")
+        arcs, templates = liberty_arcs(library, master)
+        direction = "rise" if edge == "^" else "fall"
+        tables = [tables[direction] for start, end, tables in arcs if start == related and end == name and direction in tables]
+        if not tables:
+            raise SliceError(f"{master}: no {direction} arc from {related} to {name}")
+        expected = derate * max(table_value(table, templates, slew, load) for table in tables)
+        found.append((pin, delay, round(expected, 4)))
+    return found
+
+
+def check_hand_delays(found, tolerance=0.05):
+    if not found:
+        return ["no voter arc on the path"]
+    return [f"{pin}: {reported:.4f} ns on the path, {expected:.4f} ns from the Liberty tables"
+            for pin, reported, expected in found if abs(reported - expected) > tolerance * expected]
 
 
 def run_voter_path(variant, root=ROOT, bit=FIXED_BIT):
@@ -487,10 +594,16 @@ def measure(variant, root=ROOT):
     final = def_instances(load(build / f"signoff/dmr_reg16-{variant}/layout/final.def", "final DEF"),
                           f"dmr_reg16-{variant} final DEF")
     libs = [expand(path.format(corner="typ_1p20V_25C"), root) for path in (KIT_LIB, IBDUAL_LIB)]
-    totals, masters = areas(final, liberty_cells(libs))
+    cells = liberty_cells(libs)
+    totals, masters = areas(final, cells)
     report = build / f"dmr_reg16-{variant}" / "voter_path.rpt"
     path = voter_path(load(report, "voter path report"), variant, source=str(report))
-    return {"areas": totals, "masters": masters,
+    libraries = [load(expand(name.format(corner=SLOW), root), "Liberty") for name in (KIT_LIB, IBDUAL_LIB)]
+    path["hand"] = hand_delays(path["block"], variant, libraries)
+    errors = check_hand_delays(path["hand"])
+    if errors:
+        raise SliceError(f"dmr_reg16-{variant}: " + "; ".join(errors))
+    return {"areas": totals, "masters": masters, "each": {master: cells[master][0] for master in masters},
             "slacks": slacks(build / f"signoff/dmr_reg16-{variant}/report.json"), "path": path}
 
 
@@ -517,8 +630,16 @@ def render(pair, run):
     rows = []
     for key, label in (("voters", "voters"), ("buffers", "clock and repair buffers"), ("slice", "whole slice")):
         rows.append([label, f"{kit['areas'][key]:.1f}", f"{ibdual['areas'][key]:.1f}",
-                     f"{ratio(ibdual['areas'][key], kit['areas'][key]):.2f}"])
+                     f"{ratio(ibdual['areas'][key], kit['areas'][key]):.3f}"])
     text += [table(["cells", "kit (um2)", "ibdual (um2)", "ibdual / kit"], rows), ""]
+
+    text += ["Placed instances by master, with each master's Liberty area.", ""]
+    areas_each = {**kit["each"], **ibdual["each"]}
+    rows = []
+    for master in sorted(set(kit["masters"]) | set(ibdual["masters"])):
+        rows.append([f"``{master}``", f"{areas_each[master]:.4f}", kit["masters"].get(master, 0),
+                     ibdual["masters"].get(master, 0)])
+    text += [table(["master", "area (um2)", "kit", "ibdual"], rows), ""]
 
     text += ["Slack", "-----", "", "Worst slack over the paths of each corner, from signoff's timing check.", ""]
     rows = []
@@ -534,11 +655,16 @@ def render(pair, run):
     rows = []
     for key, label in (("maj3", "MAJ3 voter"), ("sv", "self-voter")):
         rows.append([label, f"{kit['path'][key]:.4f}", f"{ibdual['path'][key]:.4f}",
-                     f"{ratio(ibdual['path'][key], kit['path'][key]):.2f}"])
+                     f"{ratio(ibdual['path'][key], kit['path'][key]):.3f}"])
     both_kit = kit["path"]["maj3"] + kit["path"]["sv"]
     both_ibdual = ibdual["path"]["maj3"] + ibdual["path"]["sv"]
-    rows.append(["both", f"{both_kit:.4f}", f"{both_ibdual:.4f}", f"{ratio(both_ibdual, both_kit):.2f}"])
+    rows.append(["both", f"{both_kit:.4f}", f"{both_ibdual:.4f}", f"{ratio(both_ibdual, both_kit):.3f}"])
     text += [table(["voter", "kit (ns)", "ibdual (ns)", "ibdual / kit"], rows), ""]
+    text += ["Each cell arc on the path against its Liberty table, interpolated by hand at the arc's input slew "
+             "and output load, with the 5% late derate. A difference over 5% stops the comparison.", ""]
+    rows = [[f"``{pin}``", f"{reported:.4f}", f"{expected:.4f}"]
+            for variant in VARIANTS for pin, reported, expected in pair[variant]["path"]["hand"]]
+    text += [table(["arc output", "on the path (ns)", "Liberty by hand (ns)"], rows), ""]
     return "\n".join(text)
 
 

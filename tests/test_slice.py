@@ -365,3 +365,51 @@ def test_mapping_faults(rtl_states):
         slice_.check_voter_cells(rtl_states, MAPPING, TYPICAL.replace("cell (ibdual_sv_1)", "cell (other)"))
     with pytest.raises(SliceError, match="unread statetable row"):
         slice_.check_voter_cells(rtl_states, MAPPING, TYPICAL.replace("H H : - : H", "H H : H"))
+
+
+# hand calculation of the voter arcs
+
+@pytest.fixture(scope="module")
+def slow_libraries():
+    return [slice_.expand(path.format(corner=slice_.SLOW)).read_text() for path in (slice_.KIT_LIB, slice_.IBDUAL_LIB)]
+
+
+def kit_block():
+    return slice_.voter_path((CASES / "voter_path_kit.rpt").read_text(), "kit")["block"]
+
+
+def test_hand_delays_of_the_kit_case(slow_libraries):
+    found = slice_.hand_delays(kit_block(), "kit", slow_libraries)
+    assert [pin for pin, _, _ in found] == ["slice[5].vote_a.either/Y", "slice[5].vote_a.out/Y",
+                                           "slice[5].data_vote.feedback/Y", "slice[5].data_vote.out/Y"]
+    assert slice_.check_hand_delays(found) == []
+
+
+def test_hand_delays_catch_a_swapped_edge(slow_libraries):
+    block = kit_block().replace(" v slice[5]", " X slice[5]").replace(" ^ slice[5]", " v slice[5]").replace(
+        " X slice[5]", " ^ slice[5]")
+    assert len(slice_.check_hand_delays(slice_.hand_delays(block, "kit", slow_libraries))) == 4
+
+
+def test_hand_delay_limits():
+    assert slice_.check_hand_delays([("u1/Y", 0.1049, 0.1)]) == []
+    assert slice_.check_hand_delays([("u1/Y", 0.1051, 0.1)]) == ["u1/Y: 0.1051 ns on the path, 0.1000 ns from the Liberty tables"]
+    assert slice_.check_hand_delays([("u1/Y", 0.0949, 0.1)])
+    assert slice_.check_hand_delays([("u1/Y", 0.2, 0.1)])
+    assert slice_.check_hand_delays([]) == ["no voter arc on the path"]
+
+
+def test_hand_delays_need_the_cell(slow_libraries):
+    with pytest.raises(SliceError, match="in no Liberty given"):
+        slice_.hand_delays(kit_block(), "kit", slow_libraries[1:])
+
+
+def test_table_interpolation_by_hand():
+    table = ("(probe)", 'values ("0.1, 0.3", "0.2, 0.6");')
+    templates = {"probe": [[0.0, 1.0], [0.0, 2.0]]}
+    assert slice_.table_value(table, templates, 0.5, 1.0) == pytest.approx(0.3)
+    assert slice_.table_value(table, templates, 2.0, 0.0) == pytest.approx(0.3)
+    with pytest.raises(SliceError, match="does not fill its grid"):
+        slice_.table_value(("(probe)", 'values ("0.1, 0.3", "0.2");'), templates, 0.5, 1.0)
+    with pytest.raises(SliceError, match="no template other"):
+        slice_.table_value(("(other)", 'values ("0.1");'), templates, 0.5, 1.0)
