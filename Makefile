@@ -85,13 +85,15 @@ SLICE_VARIANTS := kit ibdual
 
 slice: $(SLICE_VARIANTS:%=build/dmr_reg16-%/dmr_reg16.odb)
 
-build/dmr_reg16-%/dmr_reg16.odb: rtl/dmr_reg16.v rtl/dmr_voters_%.v $(wildcard flow/dmr_reg16/*) $(GDS) \
+build/dmr_reg16-%/dmr_reg16.odb: rtl/dmr_reg16.v $(wildcard rtl/dmr_voters_*.v) $(wildcard flow/dmr_reg16/*) $(GDS) \
   $(wildcard lef/*.lef) $(wildcard lib/*.lib) ibdual/slice.py | check-flow
+	@test -f rtl/dmr_voters_$*.v || { echo "dmr_reg16-$*: no mapping file rtl/dmr_voters_$*.v; the variant must be kit or ibdual"; exit 1; }
 	rm -rf build/dmr_reg16-$*
 	mkdir -p build/dmr_reg16-$*
 	cd build/dmr_reg16-$* && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/dmr_reg16/config.mk \
 	  SLICE_VARIANT=$* WORK_HOME=$(CURDIR)/build/dmr_reg16-$* NUM_CORES=$(JOBS) > flow.log 2>&1 \
-	  || { tail -20 flow.log; echo "dmr_reg16-$*: the flow failed in step $$(basename $$(ls -t logs/ihp-sg13g2/dmr_reg16_$*/base/*.log | head -1) .log)"; exit 1; }
+	  || { tail -20 flow.log; step=$$(ls -t logs/ihp-sg13g2/dmr_reg16_$*/base/*.log 2>/dev/null | head -1); \
+	     echo "dmr_reg16-$*: the flow failed $${step:+in step $$(basename $$step .log)}$${step:-before its first step}"; exit 1; }
 	$(PYTHON) -m ibdual.slice check --variant $* --synthesised build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/1_2_yosys.v \
 	  --def build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/6_final.def --lef $(BLOCK_LEF)
 	cp build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/1_2_yosys.v build/dmr_reg16-$*/dmr_reg16_synth.v

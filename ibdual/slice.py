@@ -624,8 +624,8 @@ def table(header, rows):
 
 def render(pair, run):
     kit, ibdual = pair["kit"], pair["ibdual"]
-    text = [MARKER, f"   from the signoff runs of both variants on {run}.", ""]
-    text += ["Area", "----", "",
+    text = [MARKER, "", f"The figures below come from the signoff runs of both variants on {run}.", ""]
+    text += ["Area", "~~~~", "",
              "Cell area is the sum of the placed instances' Liberty areas, fill excluded.", ""]
     rows = []
     for key, label in (("voters", "voters"), ("buffers", "clock and repair buffers"), ("slice", "whole slice")):
@@ -641,14 +641,14 @@ def render(pair, run):
                      ibdual["masters"].get(master, 0)])
     text += [table(["master", "area (um2)", "kit", "ibdual"], rows), ""]
 
-    text += ["Slack", "-----", "", "Worst slack over the paths of each corner, from signoff's timing check.", ""]
+    text += ["Slack", "~~~~~", "", "Worst slack over the paths of each corner, from signoff's timing check.", ""]
     rows = []
     for corner in CORNERS:
         rows.append([corner, f"{kit['slacks'][corner][0]:.3f}", f"{ibdual['slacks'][corner][0]:.3f}",
                      f"{kit['slacks'][corner][1]:.3f}", f"{ibdual['slacks'][corner][1]:.3f}"])
     text += [table(["corner", "kit setup (ns)", "ibdual setup (ns)", "kit hold (ns)", "ibdual hold (ns)"], rows), ""]
 
-    text += ["Voter path", "----------", "",
+    text += ["Voter path", "~~~~~~~~~~", "",
              f"Delays of the MAJ3 voter and the self-voter along the worst register-to-register path of bit "
              f"{FIXED_BIT} from copy A through ``vote_a``, the multiplexer and ``data_vote`` to copy C, at "
              f"{SLOW}. Each delay runs from the voter's input pin to its output pin on that path.", ""]

@@ -413,3 +413,23 @@ def test_table_interpolation_by_hand():
         slice_.table_value(("(probe)", 'values ("0.1, 0.3", "0.2");'), templates, 0.5, 1.0)
     with pytest.raises(SliceError, match="no template other"):
         slice_.table_value(("(other)", 'values ("0.1");'), templates, 0.5, 1.0)
+
+
+def test_write_needs_its_marker(tmp_path):
+    page = tmp_path / "slice.rst"
+    page.write_text("The register slice\n")
+    with pytest.raises(SliceError, match="no line"):
+        slice_.write(page, "generated\n")
+    page.write_text("The register slice\n\n" + slice_.MARKER + "\nold figures\n")
+    slice_.write(page, slice_.MARKER + "\nnew figures\n")
+    assert page.read_text() == "The register slice\n\n" + slice_.MARKER + "\nnew figures\n"
+
+
+def test_tap_cell_in_the_slice_fails(tmp_path):
+    run = KIT_RUN
+    def_text = (run / "6_final.def").read_text()
+    tapped = def_text.replace("- clk_a_port sg13g2_buf_4", "- clk_a_port ibdual_tap_1", 1)
+    assert tapped != def_text
+    (tmp_path / "6_final.def").write_text(tapped)
+    errors = slice_.check("kit", run / "1_2_yosys.v", tmp_path / "6_final.def", [])
+    assert errors == ["clk_a_port: a tap cell in the slice"]
