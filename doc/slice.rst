@@ -119,12 +119,14 @@ to ``rst_n_c_root``). These ten buffers are ``dont_touch`` as well, and stop
 the flow if any other net mixes voter pins with eight or more other loads.
 
 Clock tree synthesis builds the trees of ``clk_a_root_out``,
-``clk_b_root_out`` and ``clk_c_root_out`` with ``-no_insertion_delay``. A
-tree through the kit's looped self-voter crashes the tree builder, and
-``repair_design`` leaves a clock net alone, which had left copy C's clock
-with a fanout of 16. With the root buffer in front of the flip-flops, the
-self-voted clock gets its own tree in both variants. The reset trees are
-left to ``repair_design``.
+``clk_b_root_out`` and ``clk_c_root_out`` with ``-no_insertion_delay``. It
+crashed (signal 11) on a tree through the kit's looped self-voter in a 4-bit
+run of the kit slice, and ``repair_design`` leaves clock nets alone: the
+first routed kit slice, with trees for ``clk_a`` and ``clk_b`` only, left
+copy C's clock with a fanout of 16, which signoff's electrical check failed.
+With the root buffer in front of the flip-flops, the self-voted clock gets
+its own tree in both variants. The reset trees are left to
+``repair_design``.
 
 ``make slice`` runs the flow of each variant in an empty folder and then
 ``python3 -m ibdual.slice check``, which fails if a voter cell of the
