@@ -164,8 +164,7 @@ def areas(final, cells):
 
 # slacks
 
-def slacks(report_path):
-    """{corner: (worst setup slack, worst hold slack)} in ns from a signoff report."""
+def report_figures(report_path):
     try:
         report = json.loads(load(report_path, "signoff report"))
     except json.JSONDecodeError as error:
@@ -173,6 +172,20 @@ def slacks(report_path):
     figures = report.get("figures") if isinstance(report, dict) else None
     if not isinstance(figures, dict):
         raise SliceError(f"{report_path}: the report has no figures")
+    return figures
+
+
+def power(report_path):
+    """signoff's power figure of the workload, in mW."""
+    value = report_figures(report_path).get("power_mw")
+    if not isinstance(value, (int, float)):
+        raise SliceError(f"{report_path}: the report has no power_mw")
+    return float(value)
+
+
+def slacks(report_path):
+    """{corner: (worst setup slack, worst hold slack)} in ns from a signoff report."""
+    figures = report_figures(report_path)
     found = {}
     for corner in CORNERS:
         pair = []
@@ -604,7 +617,8 @@ def measure(variant, root=ROOT):
     if errors:
         raise SliceError(f"dmr_reg16-{variant}: " + "; ".join(errors))
     return {"areas": totals, "masters": masters, "each": {master: cells[master][0] for master in masters},
-            "slacks": slacks(build / f"signoff/dmr_reg16-{variant}/report.json"), "path": path}
+            "slacks": slacks(build / f"signoff/dmr_reg16-{variant}/report.json"),
+            "power": power(build / f"signoff/dmr_reg16-{variant}/report.json"), "path": path}
 
 
 def compare(measured):
@@ -647,6 +661,12 @@ def render(pair, run):
         rows.append([corner, f"{kit['slacks'][corner][0]:.3f}", f"{ibdual['slacks'][corner][0]:.3f}",
                      f"{kit['slacks'][corner][1]:.3f}", f"{ibdual['slacks'][corner][1]:.3f}"])
     text += [table(["corner", "kit setup (ns)", "ibdual setup (ns)", "kit hold (ns)", "ibdual hold (ns)"], rows), ""]
+
+    text += ["Power", "~~~~~", "",
+             "signoff's power check, with the testbench's workload on the final netlist at the typical corner.", ""]
+    text += [table(["figure", "kit (mW)", "ibdual (mW)", "ibdual / kit"],
+                   [["power", f"{kit['power']:.4f}", f"{ibdual['power']:.4f}",
+                     f"{ratio(ibdual['power'], kit['power']):.3f}"]]), ""]
 
     text += ["Voter path", "~~~~~~~~~~", "",
              f"Delays of the MAJ3 voter and the self-voter along the worst register-to-register path of bit "

@@ -433,3 +433,11 @@ def test_tap_cell_in_the_slice_fails(tmp_path):
     (tmp_path / "6_final.def").write_text(tapped)
     errors = slice_.check("kit", run / "1_2_yosys.v", tmp_path / "6_final.def", [])
     assert errors == ["clk_a_port: a tap cell in the slice"]
+
+
+def test_power_figure(tmp_path):
+    assert slice_.power(report(tmp_path / "report.json", {"power_mw": 1.1676})) == 1.1676
+    with pytest.raises(SliceError, match="no power_mw"):
+        slice_.power(report(tmp_path / "none.json", {"setup_slack_ns": 0.1}))
+    with pytest.raises(SliceError, match="no power_mw"):
+        slice_.power(report(tmp_path / "words.json", {"power_mw": "high"}))
