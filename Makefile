@@ -64,6 +64,7 @@ build/verilog/%.v: build/lib/ibdual_typ_1p20V_25C.lib lib/cells.toml ibdual/veri
 # database of an earlier run is used
 BLOCK_RUN := build/cellblock/results/ihp-sg13g2/cellblock/base
 BLOCK_LEF := $(wildcard lef/ibdual_*_?.lef)
+SLICE_LEF = $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef $(BLOCK_LEF)
 
 block: build/cellblock/cellblock.odb
 
@@ -87,16 +88,18 @@ SLICE_VARIANTS := kit ibdual
 slice: $(SLICE_VARIANTS:%=build/dmr_reg16-%/dmr_reg16.odb)
 
 build/dmr_reg16-%/dmr_reg16.odb: rtl/dmr_reg16.v $(wildcard rtl/dmr_voters_*.v) $(wildcard flow/dmr_reg16/*) $(GDS) \
-  $(wildcard lef/*.lef) $(wildcard lib/*.lib) ibdual/slice.py | check-flow
+  $(wildcard lef/*.lef) $(wildcard lib/*.lib) $(wildcard ibdual/slice/*.py) | check-flow
 	@test -f rtl/dmr_voters_$*.v || { echo "dmr_reg16-$*: no mapping file rtl/dmr_voters_$*.v; the variant must be kit or ibdual"; exit 1; }
 	rm -rf build/dmr_reg16-$*
 	mkdir -p build/dmr_reg16-$*
 	cd build/dmr_reg16-$* && $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/dmr_reg16/config.mk \
-	  SLICE_VARIANT=$* WORK_HOME=$(CURDIR)/build/dmr_reg16-$* NUM_CORES=$(JOBS) > flow.log 2>&1 \
+	  SLICE_VARIANT=$* SLICE_PYTHON=$(PYTHON) WORK_HOME=$(CURDIR)/build/dmr_reg16-$* NUM_CORES=$(JOBS) > flow.log 2>&1 \
 	  || { tail -20 flow.log; step=$$(ls -t logs/ihp-sg13g2/dmr_reg16_$*/base/*.log 2>/dev/null | head -1); \
 	     echo "dmr_reg16-$*: the flow failed $${step:+in step $$(basename $$step .log)}$${step:-before its first step}"; exit 1; }
+	$(PYTHON) -m ibdual.slice.copies --netlist build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/6_final.v \
+	  --lef $(SLICE_LEF) --out build/dmr_reg16-$*/copies.txt
 	$(PYTHON) -m ibdual.slice check --variant $* --synthesised build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/1_2_yosys.v \
-	  --def build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/6_final.def --lef $(BLOCK_LEF)
+	  --def build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/6_final.def --lef $(SLICE_LEF) --copies build/dmr_reg16-$*/copies.txt
 	cp build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/1_2_yosys.v build/dmr_reg16-$*/dmr_reg16_synth.v
 	cp build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/6_final.gds build/dmr_reg16-$*/dmr_reg16.gds
 	cp build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/6_final.odb $@
@@ -119,6 +122,8 @@ signoff: all
 	$(PYTHON) -m ibdual.slice cells
 	$(PYTHON) -m ibdual.slice path --variant kit
 	$(PYTHON) -m ibdual.slice path --variant ibdual
+	$(PYTHON) -m ibdual.slice cycle --variant kit
+	$(PYTHON) -m ibdual.slice cycle --variant ibdual
 	$(PYTHON) -m ibdual.slice compare
 
 # writes the comparison into the manual after a signoff run, for a commit

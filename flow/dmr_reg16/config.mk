@@ -41,6 +41,19 @@ endif
 export DONT_USE_CELLS += ibdual_*
 export PRE_FLOORPLAN_TCL = $(IBDUAL)/flow/dmr_reg16/dont_touch.tcl
 
+# Copy bands: every instance joins its copy's fence region after each step
+# that adds cells, and is legalised in its band in these hooks.
+export SLICE_ROOT = $(IBDUAL)
+export SLICE_PYTHON ?= python3
+export SLICE_LEFS = $(FLOW_HOME)/platforms/$(PLATFORM)/lef/sg13g2_stdcell.lef $(IBDUAL_LEFS)
+export SLICE_COPIES_TCL = $(IBDUAL)/flow/dmr_reg16/copies.tcl
+export POST_FLOORPLAN_TCL = $(SLICE_COPIES_TCL)
+export DONT_BUFFER_PORTS = 1
+export POST_GLOBAL_PLACE_TCL = $(IBDUAL)/flow/dmr_reg16/global_place.tcl
+export POST_RESIZE_TCL = $(SLICE_COPIES_TCL)
+export PRE_DETAIL_PLACE_TCL = $(IBDUAL)/flow/dmr_reg16/detail_place.tcl
+export POST_GLOBAL_ROUTE_TCL = $(IBDUAL)/flow/dmr_reg16/global_route.tcl
+
 # Clock tree synthesis crashes on a tree that runs through the kit variant's
 # looped self-voter, and repair_design leaves clock nets alone. Both variants
 # build trees below the root buffers of dont_touch.tcl, behind the voters,

@@ -1,0 +1,45 @@
+module dmr_reg16 (clk_a, clk_b, rst_n_a, rst_n_b, we_a, d_a, d_b, q_b);
+  input clk_a;
+  input clk_b;
+  input rst_n_a;
+  input rst_n_b;
+  input we_a;
+  input [1:0] d_a;
+  input [1:0] d_b;
+  output [1:0] q_b;
+
+  wire clk_a_port_out;
+  wire clk_b_port_out;
+  wire clk_c;
+  wire clk_c_root_out;
+  wire clknet_c;
+  wire \slice[0].copy_a ;
+  wire \slice[0].copy_b ;
+  wire \slice[0].copy_c ;
+  wire \slice[0].vote_a.z ;
+  wire \slice[0].data_vote.a ;
+  wire \slice[0].data_vote.b ;
+  wire net1;
+  wire net2;
+  wire hold1;
+  wire rebuffered;
+
+  sg13g2_buf_4 clk_a_port (.A(clk_a), .X(clk_a_port_out));
+  sg13g2_buf_4 clk_b_port (.A(clk_b), .X(clk_b_port_out));
+  ibdual_sv_1 \clock_vote.vote  (.A(clk_a_port_out), .B(clk_b_port_out), .Z(clk_c));
+  sg13g2_buf_4 clk_c_root (.A(clk_c), .X(clk_c_root_out));
+  sg13g2_buf_8 clkbuf_0_clk_c_root_out (.A(clk_c_root_out), .X(clknet_c));
+  sg13g2_dfrbpq_1 \slice[0].copy_a$_DFF_PN0_  (.CLK(clk_a_port_out), .D(\slice[0].data_vote.a ), .Q(\slice[0].copy_a ), .RESET_B(rst_n_a));
+  sg13g2_dfrbpq_1 \slice[0].copy_b$_DFF_PN0_  (.CLK(clk_b_port_out), .D(\slice[0].data_vote.b ), .Q(\slice[0].copy_b ), .RESET_B(rst_n_b));
+  sg13g2_dfrbpq_1 \slice[0].copy_c$_DFF_PN0_  (.CLK(clknet_c), .D(net2), .Q(\slice[0].copy_c ), .RESET_B(rst_n_b));
+  ibdual_maj3_1 \slice[0].vote_a.vote  (.A(\slice[0].copy_a ), .B(\slice[0].copy_b ), .C(rebuffered), .Z(\slice[0].vote_a.z ));
+  ibdual_maj3_1 \slice[0].vote_b.vote  (.A(\slice[0].copy_a ), .B(\slice[0].copy_b ), .C(rebuffered), .Z(q_b[0]));
+  sg13g2_buf_1 rebuffer1 (.A(\slice[0].copy_c ), .X(rebuffered));
+  sg13g2_mux2_1 _06_ (.A0(\slice[0].vote_a.z ), .A1(d_a[0]), .S(we_a), .X(\slice[0].data_vote.a ));
+  sg13g2_buf_1 input1 (.A(d_b[1]), .X(net1));
+  sg13g2_dlygate4sd3_1 hold1 (.A(net1), .X(hold1));
+  sg13g2_buf_2 hold2 (.A(hold1), .X(\slice[0].data_vote.b ));
+  ibdual_sv_1 \slice[0].data_vote.vote  (.A(\slice[0].data_vote.a ), .B(\slice[0].data_vote.b ), .Z(net2));
+  sg13g2_buf_1 output1 (.A(q_b[0]), .X(q_b[1]));
+  sg13g2_antennanp ANTENNA_1 (.A(rebuffered));
+endmodule
