@@ -88,7 +88,7 @@ SLICE_VARIANTS := kit ibdual
 slice: $(SLICE_VARIANTS:%=build/dmr_reg16-%/dmr_reg16.odb)
 
 build/dmr_reg16-%/dmr_reg16.odb: rtl/dmr_reg16.v $(wildcard rtl/dmr_voters_*.v) $(wildcard flow/dmr_reg16/*) $(GDS) \
-  $(wildcard lef/*.lef) $(wildcard lib/*.lib) $(wildcard ibdual/slice/*.py) | check-flow
+  $(wildcard lef/*.lef) $(wildcard lib/*.lib) $(wildcard ibdual/slice/*.py) ibdual/spacing.py | check-flow
 	@test -f rtl/dmr_voters_$*.v || { echo "dmr_reg16-$*: no mapping file rtl/dmr_voters_$*.v; the variant must be kit or ibdual"; exit 1; }
 	rm -rf build/dmr_reg16-$*
 	mkdir -p build/dmr_reg16-$*
@@ -100,6 +100,9 @@ build/dmr_reg16-%/dmr_reg16.odb: rtl/dmr_reg16.v $(wildcard rtl/dmr_voters_*.v) 
 	  --lef $(SLICE_LEF) --out build/dmr_reg16-$*/copies.txt
 	$(PYTHON) -m ibdual.slice check --variant $* --synthesised build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/1_2_yosys.v \
 	  --def build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/6_final.def --lef $(SLICE_LEF) --copies build/dmr_reg16-$*/copies.txt
+	$(PYTHON) -m ibdual.spacing slice --def build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/6_final.def \
+	  --lef $(SLICE_LEF) --gds $(FLOW_HOME)/platforms/ihp-sg13g2/gds/sg13g2_stdcell.gds $(GDS) \
+	  --copies build/dmr_reg16-$*/copies.txt --out build/dmr_reg16-$*/spacing.rpt
 	cp build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/1_2_yosys.v build/dmr_reg16-$*/dmr_reg16_synth.v
 	cp build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/6_final.gds build/dmr_reg16-$*/dmr_reg16.gds
 	cp build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/6_final.odb $@

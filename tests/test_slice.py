@@ -590,3 +590,37 @@ def test_band_utilisation_by_hand():
     # one 1.44 um by 3.78 um inverter in each 14.40 um band of two rows
     assert found["A"] == pytest.approx((1.44 * 3.78, 14.40 * 7.56))
     assert found["core"] == pytest.approx((3 * 1.44 * 3.78, 48.0 * 7.56))
+
+
+# spacing report
+
+SPACING_REPORT = """A-B  52.800 um  slice\\[14\\].copy_a$_DFF_PN0_ (sg13g2_dfrbpq_1)  fanout17 (sg13g2_buf_1)
+B-C  2.400 um  fanout13 (sg13g2_buf_1)  slice\\[5\\].copy_c$_DFF_PN0_ (sg13g2_dfrbpq_1)
+C-A  4.320 um  fanout11 (sg13g2_buf_1)  slice\\[8\\].vote_a.either (sg13g2_o21ai_1)
+least  2.400 um  B-C
+redundant_node_space  2.000 um  pass
+"""
+
+
+def test_spacing_report(tmp_path):
+    path = tmp_path / "spacing.rpt"
+    path.write_text(SPACING_REPORT)
+    found = compare.spacing(path)
+    assert found["B-C"] == (2.4, "fanout13", "sg13g2_buf_1", "slice[5].copy_c$_DFF_PN0_", "sg13g2_dfrbpq_1")
+    assert found["A-B"][0] == 52.8 and found["C-A"][3] == "slice[8].vote_a.either"
+
+
+def test_spacing_report_without_a_pair_fails(tmp_path):
+    path = tmp_path / "spacing.rpt"
+    path.write_text(SPACING_REPORT.replace("C-A  4.320", "X-Y  4.320"))
+    with pytest.raises(SliceError, match="no figure for C-A"):
+        compare.spacing(path)
+
+
+def test_garbled_spacing_report_fails(tmp_path):
+    path = tmp_path / "spacing.rpt"
+    path.write_text(SPACING_REPORT.replace("52.800 um", "52.8OO um"))
+    with pytest.raises(SliceError, match="unread line"):
+        compare.spacing(path)
+    with pytest.raises(SliceError, match="missing"):
+        compare.spacing(tmp_path / "none.rpt")

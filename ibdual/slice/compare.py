@@ -4,11 +4,10 @@ import subprocess
 from collections import Counter
 from pathlib import Path
 
-from ibdual.rules import ROOT
-from ibdual.slice import (CORNERS, FILL, FIXED_BIT, IBDUAL_LIB, KIT_LIB, SLOW, VARIANTS, VOTER, SliceError,
-                          def_instances, expand, load)
 from ibdual.block import BlockError, lef_sizes
-from ibdual.slice import KIT_LEF, cycle
+from ibdual.rules import ROOT
+from ibdual.slice import (CORNERS, FILL, FIXED_BIT, IBDUAL_LIB, KIT_LEF, KIT_LIB, SLOW, VARIANTS, VOTER, SliceError,
+                          cycle, def_instances, expand, load, plain)
 from ibdual.slice.flow import BANDS, read_copies, site_heights, utilisation
 from ibdual.slice.paths import check_hand_delays, hand_delays, voter_path
 
@@ -104,6 +103,28 @@ def worst(found):
     return min(pair[0] for pair in found.values()), min(pair[1] for pair in found.values())
 
 
+# copies' spacing
+
+SPACING_PAIRS = ("A-B", "B-C", "C-A")
+SPACING_LINE = re.compile(r"^(A-B|B-C|C-A)\s+(\d+\.\d+) um\s+(\S+) \((\w+)\)\s+(\S+) \((\w+)\)$")
+
+
+def spacing(report_path):
+    """{pair: (um, instance, master, instance, master)} from the report of python3 -m ibdual.spacing slice."""
+    found = {}
+    for line in load(report_path, "spacing report").splitlines():
+        match = SPACING_LINE.match(line.strip())
+        if match:
+            found[match.group(1)] = (float(match.group(2)), plain(match.group(3)), match.group(4),
+                                     plain(match.group(5)), match.group(6))
+        elif line.startswith(SPACING_PAIRS):
+            raise SliceError(f"{report_path}: unread line {line!r}")
+    missing = [pair for pair in SPACING_PAIRS if pair not in found]
+    if missing:
+        raise SliceError(f"{report_path}: no figure for {', '.join(missing)}")
+    return found
+
+
 # comparison
 
 def ratio(ibdual, kit):
@@ -136,7 +157,8 @@ def measure(variant, root=ROOT):
     return {"areas": totals, "masters": masters, "each": {master: cells[master][0] for master in masters},
             "slacks": slacks(build / f"signoff/dmr_reg16-{variant}/report.json"),
             "power": power(build / f"signoff/dmr_reg16-{variant}/report.json"), "path": path,
-            "cycle": cycle.measure(variant, root), "utilisation": used}
+            "cycle": cycle.measure(variant, root), "utilisation": used,
+            "spacing": spacing(build / f"dmr_reg16-{variant}" / "spacing.rpt")}
 
 
 def compare(measured):
@@ -180,6 +202,18 @@ def render(pair, run):
                                for variant in VARIANTS])
     text += [table(["area", "kit", "ibdual"], rows), ""]
 
+    text += ["Copies' spacing", "~~~~~~~~~~~~~~~", "",
+             "Least Activ distance between any cell of one copy and any cell of another, buffers included, "
+             "from the final placement and each master's Activ in the kit's and ibdual's GDS, fill excluded, "
+             "against ``redundant_node_space`` (2.00 um).", ""]
+    rows = []
+    for pair_name in SPACING_PAIRS:
+        for variant in VARIANTS:
+            um, first, first_master, second, second_master = pair[variant]["spacing"][pair_name]
+            rows.append([pair_name, variant, f"{um:.3f}", f"``{first}`` ({first_master})",
+                         f"``{second}`` ({second_master})"])
+    text += [table(["copies", "variant", "distance (um)", "nearest cell", "and"], rows), ""]
+
     text += ["Slack", "~~~~~", "", "Worst slack over the paths of each corner, from signoff's timing check.", ""]
     rows = []
     for corner in CORNERS:
@@ -215,7 +249,7 @@ def render(pair, run):
 
 TERM_LABELS = (("clock_to_q", "clock to Q"), ("maj3", "MAJ3 voter"), ("mux", "multiplexer"), ("sv", "self-voter"),
                ("other", "other cells"), ("wire", "wires"), ("setup", "setup"), ("w_set", "W_SET"),
-               ("skew", "less clock skew"))
+               ("skew", "clock skew"))
 
 
 def cycle_time(terms):
@@ -227,14 +261,16 @@ def render_cycle(pair):
             "The terms of the minimum cycle time are read per arc from OpenSTA's report of the worst "
             "register-to-register path through a data self-voter's output, at each corner, on the routed "
             "slice with signoff's parasitics. Clock skew is the capture clock's latency less the launch "
-            "clock's, with the clock reconvergence pessimism removal. The terms add up to OpenSTA's "
+            "clock's, with the clock reconvergence pessimism removal, and the cycle time is the sum of "
+            "the terms from clock to Q to W_SET less the clock skew. The terms add up to OpenSTA's "
             "arrival and required times within 1 ps, or the comparison stops.", ""]
     for corner in CORNERS:
         paths = {variant: pair[variant]["cycle"][corner]["voter"] for variant in VARIANTS}
         rows = []
         for key, label in TERM_LABELS:
             kit, ibdual = (paths[variant]["terms"][key] for variant in VARIANTS)
-            rows.append([label, f"{kit:.4f}", f"{ibdual:.4f}", f"{ratio(ibdual, kit):.3f}" if key != "skew" else ""])
+            shown = f"{ratio(ibdual, kit):.3f}" if key != "skew" and kit else ""
+            rows.append([label, f"{kit:.4f}", f"{ibdual:.4f}", shown])
         kit, ibdual = (cycle_time(paths[variant]["terms"]) for variant in VARIANTS)
         rows.append(["cycle time", f"{kit:.4f}", f"{ibdual:.4f}", f"{ratio(ibdual, kit):.3f}"])
         text += [f"Voter path at {corner}, kit from ``{paths['kit']['start']}`` to ``{paths['kit']['end']}`` "
