@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The design review of the plan read it against the requirements in one round,
-and later readings added DR15 to DR24. Each finding is listed below with the
+and later readings added DR15 to DR28. Each finding is listed below with the
 test or run in this repository that is to check it, and with whether that
 test or run exists yet. The figures in the failing cases come from the kit's
 rule values and from short OpenSTA, OpenROAD, Yosys and schematic-level
@@ -166,7 +166,14 @@ logic, timing and layout groups.
        script is run on the routed slice.
      - Spacing report of the routed slice per bit, against
        ``redundant_node_space``.
-     - Not built yet (slice and spacing script).
+     - Both routed variants place each copy in a band of its own, A, C and B
+       from the left, five sites apart, and ``python3 -m ibdual.slice check``
+       fails on a cell outside its band. ``python3 -m ibdual.spacing slice``
+       measures every cell of one copy against every cell of the others, not
+       bit by bit, in ``make slice``. :doc:`slice` gives the least distance
+       of each pair of copies with the two nearest instances, and
+       ``tests/test_spacing.py`` holds the measurement to a pair drawn
+       2.000 um apart by hand.
    * - DR11
      - A guard gate filters high-going and low-going pulses to different
        widths (384 ps and 434 ps at the typical corner), which one width per
@@ -232,8 +239,11 @@ Later findings
 
 DR15 to DR18 come from a second reading of the plan against the
 specification, with nothing simulated, DR19 from the kit's DRC on the first
-two cells, and DR20 to DR24 from a reading of the slice's sign-off plan with
-a short OpenSTA probe of kit gates. A finding whose part is not built yet
+two cells, DR20 to DR24 from a reading of the slice's sign-off plan with
+a short OpenSTA probe of kit gates, and DR25 to DR28 from a reading of the
+copy bands, the cycle-time terms, the slice testbench's clocks and the DICE
+flip-flop's characterisation, with a 16-bit kit-gate slice in OpenSTA, the
+kit's flip-flop schematic in ngspice and a one-bit model of the testbench. A finding whose part is not built yet
 stands on the pending list under its own ``miss:`` row until the part lands.
 
 .. list-table::
@@ -272,8 +282,12 @@ stands on the pending list under its own ``miss:`` row until the part lands.
        and the spacing script measures every cell of one copy against every
        cell of the other copies.
      - Slice spacing report over all cells of each copy, buffers included.
-     - Not built yet (slice and spacing script), listed as
-       ``miss:review2_tree_buffer_spacing``.
+     - Every buffer belongs to the copy of the cell or port that drives it
+       (``python3 -m ibdual.slice.copies``), joins that copy's group after
+       each step that adds cells, and is legalised in its band. The spacing
+       report of both variants includes every buffer, and
+       ``tests/test_slice.py`` checks the copy rule on a hand-written
+       netlist with one instance of each kind.
    * - DR17
      - In a DICE latch, one strike that lifts one node through an off PMOS
        drain and pulls its neighbour through an off NMOS drain flips the
@@ -354,10 +368,11 @@ stands on the pending list under its own ``miss:`` row until the part lands.
        fixed bit.
      - The comparison table of the slice.
      - Both variants run one configuration with the same clock tree
-       arguments. A root buffer in front of each copy's flip-flops keeps the
-       loop out of the trees, so clock tree synthesis builds copy C's tree in
-       both. :doc:`slice` gives the areas of voters, buffers and the whole
-       slice, and the MAJ3 and self-voter delays on bit 5.
+       arguments and the same copy bands. A root buffer in front of each
+       copy's flip-flops keeps the loop out of the trees, so clock tree
+       synthesis builds copy C's tree in both. :doc:`slice` gives the areas
+       of voters, buffers and the whole slice, the MAJ3 and self-voter
+       delays on bit 5, and copy C's clock lag at each corner.
    * - DR23
      - Both voters read the same Q outputs, so ``q_a`` equals ``q_b``. A
        mutant in one copy's enable or reset is outvoted unless the other two
@@ -381,3 +396,57 @@ stands on the pending list under its own ``miss:`` row until the part lands.
      - The bench takes about 2 s over its two runs. The kit variant runs
        ``--only gatesim,logic,timing,layout``. The stage times are given in
        the closing note of the issue.
+   * - DR25
+     - The worst register-to-register path need not pass the data
+       self-voter. In a 16-bit kit-gate slice at the slow corner copy C's
+       clock arrived 0.391 ns late through the clock self-voter, and the
+       path from copy C through a MAJ3 and the multiplexer to copy A had
+       less slack than any path through the data self-voter, so terms read
+       from the worst path had no self-voter arc.
+     - high
+     - The voter path's terms are read from the worst path through a data
+       self-voter's output, unrounded, with the clock pessimism removal in
+       the sum. T_min is reported apart from the named worst path, with
+       copy C's clock lag as a term of its own.
+     - The slice's cycle-time table with its sum check, per variant and
+       corner.
+     - ``python3 -m ibdual.slice cycle`` reads both paths at every corner of
+       both variants, and the comparison stops if the terms miss OpenSTA's
+       arrival or required time by more than 1 ps. In both routed variants
+       the worst path runs from copy C to copy C through the data
+       self-voter, so launch and capture both carry copy C's lag.
+       ``tests/test_slice_cycle.py`` sums one reported path by hand.
+   * - DR26
+     - Sequential characterisation on the kit's four by four constraint
+       grid costs about 200 core-minutes for three corners, against 40 for
+       the whole stage.
+     - high
+     - Constraints on three by three, searches started from the
+       neighbour's result, clock-to-Q loads in one transient a slew, and the
+       budget recounted on a run pinned to two cores.
+     - ``.ci/run`` stage times pinned to two cores with the flip-flop
+       characterised.
+     - Not built yet (the hardened flip-flop, ``brief:cell:ibdual_dfrbpq_1``).
+   * - DR27
+     - A secant search for a 10% push-out leaves its bracket where clock-to-Q
+       is flat, and removal has no push-out, so a push-out search returns
+       the recovery crossing. The reset's pulse width has no clock edge.
+     - medium
+     - Bracket first and narrow by the Illinois method. Removal and the
+       reset's pulse width are found where Q last stays within 10% of its
+       reset rail.
+     - signoff's arcs check on the flip-flop's constraints, and a hand sweep
+       of one removal point.
+     - Not built yet (the hardened flip-flop, ``brief:cell:ibdual_dfrbpq_1``).
+   * - DR28
+     - After a lone edge on each clock, copies A and B hold the new word and
+       copy C the old one, so only the A-B term of the MAJ3 decides, and a
+       clock self-voter that follows one clock or is an OR gives the same
+       outputs as the C-element.
+     - medium
+     - The outputs are also checked after the first lone edge with the
+       other copy's data already new, and a low pulse on one clock while
+       both are high separates a C-element from an AND where A and B
+       disagree.
+     - signoff mutants on the slice with more than one seed.
+     - DR28_STATUS

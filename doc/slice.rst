@@ -128,12 +128,135 @@ With the root buffer in front of the flip-flops, the self-voted clock gets
 its own tree in both variants. The reset trees are left to
 ``repair_design``.
 
-``make slice`` runs the flow of each variant in an empty folder and then
-``python3 -m ibdual.slice check``, which fails if a voter cell of the
+Copy bands
+----------
+
+The three copies of a bit are kept apart in the routed slice as the copies of
+a node are kept apart inside a cell. Every instance of the netlist belongs to
+copy A, B or C by a fixed rule, ``python3 -m ibdual.slice.copies``:
+
+=====================================================  ====================================
+instances                                              copy
+=====================================================  ====================================
+``slice[i].copy_a``, ``slice[i].vote_a``                A
+``slice[i].copy_b``, ``slice[i].vote_b``                B
+``slice[i].copy_c``, ``slice[i].data_vote``             C
+``clock_vote``, ``reset_vote``                          C
+any other cell                                         the copy of the cells and ports that
+                                                       drive its input nets
+=====================================================  ====================================
+
+Ports ending in ``_a`` belong to copy A and those ending in ``_b`` to copy B.
+The last rule places each multiplexer, port buffer, tree buffer, repair buffer
+and antenna diode with the copy that drives it. A cell whose inputs come from
+two copies, or that has no input, stops the flow and the check with its name,
+and so does a net with no driver.
+
+Each copy is placed in a vertical band across every row, A, C and B from the
+left. The bands are the three equal thirds of the rows less two strips of
+five sites (2.40 um), which hold fill cells only. An ibdual cell's side strips
+reach 0.135 um past its edge, so two such cells across a strip stay more than
+2.00 um apart. The bands are OpenDB fence regions, each with a group that
+holds its copy's instances, made by ``flow/dmr_reg16/copies.tcl`` after the
+floorplan. The same file joins every new instance to its copy's group after
+global placement, after the resizer's repair, after clock tree synthesis and
+its repair, and after global routing's repair, and the hooks legalise the
+placement again before each step goes on. Both variants use the same bands
+and hooks.
+
+OpenROAD keeps the cells of a group in its fence, but three of its limits
+shape the hooks:
+
+- Detailed placement finds no legal site for a cell of no group once every
+  site outside the strips is fenced, and clock tree synthesis and global
+  routing legalise their own buffers before a hook can join them to a group
+  (DPL-0036, 15 tree buffers of the first kit run).
+- ``check_placement`` stops with a vector range error when a region lies over
+  the ibdual variant's hybrid rows.
+- The flow buffers the ports just before global placement. With 64 port
+  buffers of no group, global placement still had an overflow near 0.5 in
+  the region outside the bands after 850 iterations, and the run was
+  stopped.
+
+The bands therefore stand from the floorplan through global placement and
+the resizer's repair, and again inside the hooks after clock tree synthesis
+and after global routing. Each hook legalises the placement in the bands and
+drops them before the flow legalises or checks placement itself, which then
+finds every cell legal where it stands.
+The ports are buffered in the hook after global placement
+(``DONT_BUFFER_PORTS`` is set), where each buffer joins its copy at once.
+No script of the project's own places cells; OpenROAD's detailed placement
+keeps every cell in its band.
+
+``make slice`` runs the flow of each variant in an empty folder, writes the
+copy of every instance of the final netlist to
+``build/dmr_reg16-VARIANT/copies.txt``, and runs
+``python3 -m ibdual.slice check``. The check fails if a voter cell of the
 synthesised netlist is missing or changed in the final layout, if the voter
 counts differ from the mapping's (50 o21ai and 100 nand2 cells for the kit,
 32 MAJ3 and 18 self-voter cells for ibdual), if a tap cell or an unplaced
-cell is found, or if an ibdual row has an empty site.
+cell is found, if an ibdual row has an empty site, or if a cell other than
+fill lies outside its copy's band. It computes the bands from the DEF's rows
+by the same rule as the hook, not from the hook's regions.
+
+Copies' spacing
+---------------
+
+``python3 -m ibdual.spacing slice`` measures the least Activ distance between
+every cell of one copy and every cell of the other two, for the pairs A-B,
+B-C and C-A, with the two nearest instances named. It reads the final DEF,
+each master's outline from the LEF and its Activ (layer 1/0) from the kit's
+and ibdual's GDS, places the Activ at each instance's location and
+orientation in whole nanometres, and holds the least distance to
+``redundant_node_space`` of the rule table. Fill and tap cells are not
+measured. ``make slice`` runs it on each variant and writes
+``build/dmr_reg16-VARIANT/spacing.rpt``.
+``tests/test_spacing.py`` checks it on a pair of test cells drawn 2.000 um
+apart by hand, one of them mirrored, which measures 2000 nm and passes, and
+on the same pair 5 nm closer, which fails.
+
+The kit's cells carry their rail taps' Activ across the whole cell, so two
+kit cells that face each other across a strip are exactly the strip's
+2.40 um apart.
+
+Cycle time
+----------
+
+``python3 -m ibdual.slice cycle`` runs ``flow/dmr_reg16/cycle_time.tcl`` in
+OpenROAD on the slice that signoff extracted, at each corner, with the same
+SDC. It reports the worst register-to-register path through the output of
+any data self-voter and the worst register-to-register path overall, with
+six decimals, and the latest rising clock arrival at every flip-flop. The
+reader sums each path's arcs into the terms of the cycle time:
+
+============  ================================================================
+term          arcs
+============  ================================================================
+clock to Q    the launching flip-flop's clock pin to its Q
+MAJ3 voter    the ``vote_a`` or ``vote_b`` cells on the path
+multiplexer   the ``sg13g2_mux2`` cells
+self-voter    the ``data_vote`` cells
+other cells   any other cell, such as a repair buffer
+wires         every net from a cell's output to the next cell's input
+setup         the capturing flip-flop's setup time
+W_SET         the setup uncertainty
+clock skew    capture clock latency less launch clock latency, with the
+              clock reconvergence pessimism removal
+============  ================================================================
+
+The launch latency and the arcs must add up to OpenSTA's data arrival time,
+and the period, capture latency, pessimism removal, uncertainty and setup to
+its required time, each within 1 ps, or the comparison stops. T_min is the
+period less the worst register-to-register slack, and the path that sets it
+is named. Copy C's clock lag is the mean clock arrival at copy C's 16
+flip-flops less the mean at copies A and B, and is reported beside T_min.
+``tests/test_slice_cycle.py`` sums one reported path by hand.
+
+In both variants and at every corner the worst register-to-register path
+runs from a copy C flip-flop through a MAJ3 voter, the multiplexer and the
+data self-voter back to copy C. Launch and capture both pass the clock
+self-voter, so copy C's lag does not set T_min, and matching it in the trees
+of ``clk_a`` and ``clk_b`` was not tried.
 
 Sign-off
 --------
@@ -164,8 +287,9 @@ Kit and ibdual variants compared
 ``make signoff`` runs ``python3 -m ibdual.slice path`` on each variant,
 which reports the worst path of bit 5 from copy A through ``vote_a``, the
 multiplexer and ``data_vote`` to copy C on the extracted slice at the slow
-corner, and then ``python3 -m ibdual.slice compare``. ``make slice-doc``
-writes the comparison below.
+corner, then ``python3 -m ibdual.slice cycle`` on each variant, and then
+``python3 -m ibdual.slice compare``. ``make slice-doc`` writes the
+comparison below.
 
 
 .. generated by python3 -m ibdual.slice compare

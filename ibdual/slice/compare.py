@@ -202,7 +202,7 @@ def render(pair, run):
                                for variant in VARIANTS])
     text += [table(["area", "kit", "ibdual"], rows), ""]
 
-    text += ["Copies' spacing", "~~~~~~~~~~~~~~~", "",
+    text += ["Spacing between copies", "~~~~~~~~~~~~~~~~~~~~~~", "",
              "Least Activ distance between any cell of one copy and any cell of another, buffers included, "
              "from the final placement and each master's Activ in the kit's and ibdual's GDS, fill excluded, "
              "against ``redundant_node_space`` (2.00 um).", ""]
@@ -257,7 +257,7 @@ def cycle_time(terms):
 
 
 def render_cycle(pair):
-    text = ["Cycle time", "~~~~~~~~~~", "",
+    text = ["Cycle-time terms", "~~~~~~~~~~~~~~~~", "",
             "The terms of the minimum cycle time are read per arc from OpenSTA's report of the worst "
             "register-to-register path through a data self-voter's output, at each corner, on the routed "
             "slice with signoff's parasitics. Clock skew is the capture clock's latency less the launch "
