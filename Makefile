@@ -82,7 +82,9 @@ build/cellblock/cellblock.odb: rtl/cellblock.v $(wildcard flow/cellblock/*) $(GD
 # The register slice, once for each variant. A variant other than kit or
 # ibdual has no mapping file and stops here; every run starts in an empty
 # folder, so that no database of an earlier run is used. The flow's own
-# Makefile runs serially, since its steps break under a parallel make.
+# Makefile runs serially, since its steps break under a parallel make, and
+# OpenROAD runs one thread: with two flows side by side, global placement
+# took 64 s and 221 s of CPU on eight threads, and 0.1 s on one.
 SLICE_VARIANTS := kit ibdual
 
 slice: $(SLICE_VARIANTS:%=build/dmr_reg16-%/dmr_reg16.odb)
@@ -93,7 +95,7 @@ build/dmr_reg16-%/dmr_reg16.odb: rtl/dmr_reg16.v $(wildcard rtl/dmr_voters_*.v) 
 	rm -rf build/dmr_reg16-$*
 	mkdir -p build/dmr_reg16-$*
 	cd build/dmr_reg16-$* && $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/dmr_reg16/config.mk \
-	  SLICE_VARIANT=$* SLICE_PYTHON=$(PYTHON) WORK_HOME=$(CURDIR)/build/dmr_reg16-$* NUM_CORES=$(JOBS) > flow.log 2>&1 \
+	  SLICE_VARIANT=$* SLICE_PYTHON=$(PYTHON) WORK_HOME=$(CURDIR)/build/dmr_reg16-$* NUM_CORES=1 > flow.log 2>&1 \
 	  || { tail -20 flow.log; step=$$(ls -t logs/ihp-sg13g2/dmr_reg16_$*/base/*.log 2>/dev/null | head -1); \
 	     echo "dmr_reg16-$*: the flow failed $${step:+in step $$(basename $$step .log)}$${step:-before its first step}"; exit 1; }
 	$(PYTHON) -m ibdual.slice.copies --netlist build/dmr_reg16-$*/results/ihp-sg13g2/dmr_reg16_$*/base/6_final.v \
