@@ -30,13 +30,15 @@ that synthesis cannot merge the copies.
 Testbench
 ---------
 
-The testbench ``sim/dmr_reg16_tb.sv`` drives ``clk_a`` and ``clk_b`` from one
-net at the period given by ``+period_ns``. It launches ``d_a``, ``d_b``,
+The testbench ``sim/dmr_reg16_tb.sv`` raises ``clk_a`` and ``clk_b``
+together, at the period given by ``+period_ns``. It launches ``d_a``, ``d_b``,
 ``we_a`` and ``we_b`` on the falling edge and changes the resets a quarter
-period after the rising edge. A reference model of the three copies, the data
-self-voter of each bit and the reset self-voter predicts the voted value.
-``q_a`` and ``q_b`` are compared with it, and with each other, at every
-falling edge.
+period after the rising edge. A reference model follows each copy. Copies A
+and B run on their own clocks and resets, and copy C on the self-voted clock
+and reset, each a C-element of its two inputs, behind the data self-voter of
+its bit.
+``q_a`` and ``q_b`` are compared with the majority of the model's three
+copies, and with each other, at the end of every cycle.
 
 ==================  ===========================================================
 run                 stimulus
@@ -46,22 +48,68 @@ run                 stimulus
                     unequal writes, then mixed traffic with rare resets
 ``+test=resets``    the same reset sequences with longer traffic, then mixed
                     traffic with a reset change every few cycles
+``+test=clocks``    writes over the complement (``5a5a`` and ``a5a5``) and
+                    over a word with rising, falling and steady bits
+                    (``0ff0`` and ``3c3c``), first with a lone edge on each
+                    clock in turn and then with a low pulse on each clock,
+                    then traffic in which every cycle moves the clocks apart,
+                    then mixed traffic in which half the cycles do
 ==================  ===========================================================
+
+In the clocks run the two clocks move apart in some cycles, as a transient on
+one clock net would move them. Each cycle still lasts one period, and every
+pattern below occurs for either clock.
+
+=============  ===============================================  ===================
+pattern        clocks within the cycle                          copies clocked
+=============  ===============================================  ===================
+together       both rise at half the period                     A, B and C
+lone edge      one rises at half the period, the other stays    the copy of the
+               low                                              rising clock
+skewed edge    one rises at half the period, the other an       the first clock's
+               eighth of a period later                         copy, then the
+                                                                other copy and C
+low pulse      both rise at half the period, the inputs are     A, B and C, then
+               launched an eighth later, and one clock is low   the pulsed clock's
+               from 13/16 to 7/8 of the period                  copy
+=============  ===============================================  ===================
+
+A lone edge clocks the copy of its clock while the C-element holds copy C's
+clock. At the first lone edge of a write, the other copy's enable and data
+already carry the new word, so copies A and B disagree and copy C decides the
+outputs. A clock self-voter that follows one clock, or an OR of the clocks,
+clocks copy C there and is caught. After a lone edge on each clock, copies A
+and B hold the new word and copy C the old one, so only the ``a & b`` term of
+each MAJ3 decides. A low pulse on one clock while both are high gives copy C
+no edge, whereas an AND of the clocks gives it one, and the outputs after the
+pulse show it because copies A and B disagree there.
 
 The two inputs of a self-voter must never trade values at the same instant
 (``next_a`` rising while ``next_b`` falls), because the held value then
 depends on which input moves first. The testbench writes such a bit in one
-copy only, and it never moves ``rst_n_a`` and ``rst_n_b`` in opposite
-directions together.
+copy only, and it never moves ``rst_n_a`` and ``rst_n_b``, or ``clk_a`` and
+``clk_b``, in opposite directions together.
 
-Copy C never disagrees alone with copies A and B. Whenever copies A and B
-take the same value, their D inputs agree at that edge, so copy C takes it
-too, and copy C is held in reset only while copy A or copy B is. A MAJ3 fault
-that shows only when copy C disagrees alone (for example the ``a & b`` term
-stuck at 0) cannot reach ``q_a`` or ``q_b``.
-Faults of the clock self-voter that show only while ``clk_a`` and ``clk_b``
-differ cannot reach them either, since both clocks come from one net.
-Mutation testing can leave such faults as survivors.
+While both clocks move together, copy C never disagrees alone with copies A
+and B. Whenever copies A and B take the same value, their D inputs agree at
+that edge, so copy C takes it too, and copy C is held in reset only while
+copy A or copy B is. The workload and resets runs therefore cannot reach a
+MAJ3 fault that shows only when copy C disagrees alone (for example the
+``a & b`` term stuck at 0), nor a clock self-voter fault that shows only while
+the clocks differ. The clocks run reaches both. Each fault below was planted
+in a copy of the RTL and simulated with the testbench under Verilator 5.046.
+Each passes the workload and resets runs and fails the clocks run at the check
+given.
+
+====================================  =======================================
+fault                                 first failing check
+====================================  =======================================
+clock self-voter follows ``clk_a``    first lone edge on ``clk_a``
+clock self-voter follows ``clk_b``    first lone edge on ``clk_b``
+clock self-voter is an OR             first lone edge on ``clk_a``
+clock self-voter is an AND            first low pulse on ``clk_a``
+``a & b`` term of ``dmr_maj3`` lost   after the first lone edge on each clock
+====================================  =======================================
 
 Variants
 --------

@@ -3,8 +3,10 @@
 module dmr_reg16_tb;
 
   typedef enum {equal, unequal, independent} pairing_t;
+  typedef enum {together, lone_a, lone_b, skew_a, skew_b, pulse_a, pulse_b} edges_t;
 
-  logic clk = 1'b0;
+  logic clk_a = 1'b0;
+  logic clk_b = 1'b0;
   logic rst_n_a = 1'b0;
   logic rst_n_b = 1'b0;
   logic we_a = 1'b0;
@@ -15,8 +17,8 @@ module dmr_reg16_tb;
   wire [15:0] q_b;
 
   dmr_reg16 dut (
-    .clk_a(clk),
-    .clk_b(clk),
+    .clk_a(clk_a),
+    .clk_b(clk_b),
     .rst_n_a(rst_n_a),
     .rst_n_b(rst_n_b),
     .we_a(we_a),
@@ -34,6 +36,7 @@ module dmr_reg16_tb;
   bit failed = 1'b0;
 
   // reference model
+  logic clk_c = 1'b0;
   logic [15:0] copy_a = '0;
   logic [15:0] copy_b = '0;
   logic [15:0] copy_c = '0;
@@ -47,8 +50,10 @@ module dmr_reg16_tb;
   logic next_rst_n_b = 1'b0;
   pairing_t enables = equal;
   pairing_t data = equal;
+  edges_t edges = together;
   int write_percent = 50;
   int reset_percent = 0;
+  int split_percent = 0;
 
   function automatic logic [15:0] voted();
     return (copy_a & copy_b) | (copy_b & copy_c) | (copy_c & copy_a);
@@ -68,12 +73,21 @@ module dmr_reg16_tb;
     next_c = (next_a & next_b) | ((next_a | next_b) & next_c);
   endfunction
 
-  function automatic void clock_edge();
-    if (rst_n_a)
+  // every copy whose clock rises samples its D input before any copy moves
+  function automatic void drive_clocks(logic level_a, logic level_b);
+    logic level_c = level_a == level_b ? level_a : clk_c;
+    logic rise_a = level_a && !clk_a;
+    logic rise_b = level_b && !clk_b;
+    logic rise_c = level_c && !clk_c;
+
+    clk_a = level_a;
+    clk_b = level_b;
+    clk_c = level_c;
+    if (rise_a)
       copy_a = next_a;
-    if (rst_n_b)
+    if (rise_b)
       copy_b = next_b;
-    if (rst_n_c)
+    if (rise_c)
       copy_c = next_c;
     settle();
   endfunction
@@ -108,6 +122,19 @@ module dmr_reg16_tb;
     endcase
   endfunction
 
+  function automatic edges_t random_edges();
+    if (!chance(split_percent))
+      return together;
+    case (random_word() % 6)
+      0: return lone_a;
+      1: return lone_b;
+      2: return skew_a;
+      3: return skew_b;
+      4: return pulse_a;
+      default: return pulse_b;
+    endcase
+  endfunction
+
   task automatic fail(string reason);
     if (!failed)
       $display("BENCH FAIL %s", reason);
@@ -124,8 +151,7 @@ module dmr_reg16_tb;
                      cycles, q_a, expected, rst_n_a, rst_n_b, copy_a, copy_b, copy_c));
   endtask
 
-  // one cycle, from the falling edge that launches the inputs to the next
-  task automatic step(input logic write_a, input logic write_b, input logic [15:0] data_a, input logic [15:0] data_b);
+  task automatic launch(input logic write_a, input logic write_b, input logic [15:0] data_a, input logic [15:0] data_b);
     logic [15:0] new_a = write_a ? data_a : voted();
     logic [15:0] new_b = write_b ? data_b : voted();
     logic [15:0] swapped = (next_a ^ next_b) & (new_a ^ new_b) & (next_a ^ new_a);
@@ -141,19 +167,48 @@ module dmr_reg16_tb;
     d_a = data_a;
     d_b = data_b;
     settle();
+  endtask
 
-    @(posedge clk);
-    clock_edge();
-
-    // resets move a quarter period after the rising edge, away from both edges
-    #(period_ns / 4);
+  // resets move a quarter period after the rising edge, away from every clock edge
+  task automatic move_resets();
     rst_n_a = next_rst_n_a;
     rst_n_b = next_rst_n_b;
     settle();
+  endtask
 
-    @(negedge clk);
+  // one cycle, from the falling edge to the next
+  task automatic step(input logic write_a, input logic write_b, input logic [15:0] data_a, input logic [15:0] data_b);
+    logic lead_a = !(edges inside {lone_b, skew_b});
+    logic lead_b = !(edges inside {lone_a, skew_a});
+
+    // a low pulse takes inputs launched while both clocks are high into its own copy only
+    if (edges inside {pulse_a, pulse_b}) begin
+      #(period_ns / 2);
+      drive_clocks(1'b1, 1'b1);
+      #(period_ns / 8);
+      launch(write_a, write_b, data_a, data_b);
+      #(period_ns / 8);
+      move_resets();
+      #(period_ns / 16);
+      drive_clocks(edges == pulse_b, edges == pulse_a);
+      #(period_ns / 16);
+      drive_clocks(1'b1, 1'b1);
+      #(period_ns / 8);
+    end else begin
+      launch(write_a, write_b, data_a, data_b);
+      #(period_ns / 2);
+      drive_clocks(lead_a, lead_b);
+      #(period_ns / 8);
+      if (edges inside {skew_a, skew_b})
+        drive_clocks(1'b1, 1'b1);
+      #(period_ns / 8);
+      move_resets();
+      #(period_ns / 4);
+    end
+
     cycles++;
     check();
+    drive_clocks(1'b0, 1'b0);
   endtask
 
   task automatic hold(int count);
@@ -210,8 +265,10 @@ module dmr_reg16_tb;
     data = data_pairing;
     repeat (count) begin
       random_reset();
+      edges = random_edges();
       random_step();
     end
+    edges = together;
   endtask
 
   task automatic mixed(int count, int block);
@@ -295,6 +352,66 @@ module dmr_reg16_tb;
     mixed(200000, 100);
   endtask
 
+  // both copies take the new word ahead of the first lone edge, so copy c decides between a and b there.
+  // after a lone edge on each clock copy c still holds the old word and only the a-b term of each voter decides
+  task automatic lone_edges(logic [15:0] old_word, logic [15:0] new_word);
+    write(old_word);
+    edges = lone_a;
+    write(new_word);
+    edges = lone_b;
+    write(new_word);
+    edges = together;
+    hold(1);
+
+    write(old_word);
+    edges = lone_b;
+    write(new_word);
+    edges = lone_a;
+    write(new_word);
+    edges = together;
+    hold(1);
+  endtask
+
+  task automatic low_pulses(logic [15:0] old_word, logic [15:0] new_word);
+    write(old_word);
+    edges = pulse_a;
+    write(new_word);
+    edges = together;
+    hold(1);
+
+    write(old_word);
+    edges = pulse_b;
+    write(new_word);
+    edges = together;
+    hold(1);
+  endtask
+
+  task automatic clocks();
+    reset_all(1'b0);
+    hold(3);
+    reset_all(1'b1);
+    hold(1);
+
+    lone_edges(16'h5a5a, 16'ha5a5);
+    lone_edges(16'ha5a5, 16'h5a5a);
+    lone_edges(16'h0ff0, 16'h3c3c);
+    lone_edges(16'h3c3c, 16'h0ff0);
+    low_pulses(16'h5a5a, 16'ha5a5);
+    low_pulses(16'ha5a5, 16'h5a5a);
+    low_pulses(16'h0ff0, 16'h3c3c);
+    low_pulses(16'h3c3c, 16'h0ff0);
+
+    split_percent = 100;
+    traffic(2000, equal, equal);
+    traffic(2000, unequal, equal);
+    traffic(2000, equal, unequal);
+    traffic(2000, independent, independent);
+
+    split_percent = 50;
+    reset_percent = 2;
+    mixed(150000, 50);
+  endtask
+
   task automatic resets();
     reset_all(1'b0);
     hold(3);
@@ -312,7 +429,6 @@ module dmr_reg16_tb;
     settle();
 
     fork
-      forever #(period_ns / 2) clk = !clk;
       begin
         #(period_ns * 1e6);
         fail("watchdog: no verdict after a million cycles");
@@ -322,6 +438,7 @@ module dmr_reg16_tb;
     case (test)
       "workload": workload();
       "resets": resets();
+      "clocks": clocks();
       default: fail($sformatf("unknown test %s", test));
     endcase
 
