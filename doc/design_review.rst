@@ -385,7 +385,7 @@ stands on the pending list under its own ``miss:`` row until the part lands.
        holds each copy's reset alone during unequal writes. signoff's
        mutants check catches 30 of 30 mutants and 20 of 20 in control logic
        on the ibdual variant. A MAJ3 fault that shows only when copy C
-       disagrees alone cannot reach an output, as :doc:`slice` explains.
+       disagrees alone reaches the outputs only in the clocks run (DR28).
    * - DR24
      - Two whole slice runs with bench, coverage and mutants, three corners
        of characterisation and two flows exceed about 105 core-minutes.
@@ -449,4 +449,12 @@ stands on the pending list under its own ``miss:`` row until the part lands.
        both are high separates a C-element from an AND where A and B
        disagree.
      - signoff mutants on the slice with more than one seed.
-     - DR28_STATUS
+     - The ``+test=clocks`` run of ``sim/dmr_reg16_tb.sv`` writes with a
+       lone edge on each clock in turn and with a low pulse on each clock,
+       and its reference model follows each copy. A clock self-voter that
+       follows either clock, an OR or an AND of the clocks, and a MAJ3 with
+       its ``a & b`` term lost each pass the workload and resets runs and
+       fail the clocks run, each planted in a copy of the RTL.
+       signoff's mutants on the ibdual variant, with the default draw and
+       with ``--seed 2`` and ``--seed 3``, are given in the closing note of
+       the issue.

@@ -13,15 +13,15 @@ Clock and reset are redundant in the same way. Copy A runs on ``clk_a`` and
 ``rst_n_a``, copy B on ``clk_b`` and ``rst_n_b``, and copy C on the self-voted
 clock and reset made from them.
 
-======================  =====  =========  ==========================================
-port                    width  direction  description
-======================  =====  =========  ==========================================
-``clk_a``, ``clk_b``    1      input      clock, rising edge, two copies
-``rst_n_a``, ``rst_n_b`` 1     input      asynchronous reset, active low, two copies
-``we_a``, ``we_b``      1      input      write enable, two copies
-``d_a``, ``d_b``        16     input      write data, two copies
-``q_a``, ``q_b``        16     output     voted register value, two copies
-======================  =====  =========  ==========================================
+========================  =====  =========  ==========================================
+port                      width  direction  description
+========================  =====  =========  ==========================================
+``clk_a``, ``clk_b``      1      input      clock, rising edge, two copies
+``rst_n_a``, ``rst_n_b``  1      input      asynchronous reset, active low, two copies
+``we_a``, ``we_b``        1      input      write enable, two copies
+``d_a``, ``d_b``          16     input      write data, two copies
+``q_a``, ``q_b``          16     output     voted register value, two copies
+========================  =====  =========  ==========================================
 
 The RTL is ``rtl/dmr_reg16.v``. The voters are the modules ``dmr_maj3`` and
 ``dmr_selfvoter``, kept as hierarchy, and the flip-flops carry ``keep``, so
@@ -118,12 +118,12 @@ One RTL serves both variants. After the RTL is read, the flow's
 ``flow/dmr_reg16/voters.tcl`` deletes the two voter modules and reads the
 variant's mapping file in their place.
 
-=======  ==========================  ===========================================  ========
-variant  mapping file                voters                                       rows
-=======  ==========================  ===========================================  ========
-kit      ``rtl/dmr_voters_kit.v``    ``sg13g2_o21ai_1`` and two ``sg13g2_nand2_1``  CoreSite
-ibdual   ``rtl/dmr_voters_ibdual.v`` ``ibdual_maj3_1``, ``ibdual_sv_1``             hybrid
-=======  ==========================  ===========================================  ========
+=======  ===========================  =============================================  ========
+variant  mapping file                 voters                                         rows
+=======  ===========================  =============================================  ========
+kit      ``rtl/dmr_voters_kit.v``     ``sg13g2_o21ai_1`` and two ``sg13g2_nand2_1``  CoreSite
+ibdual   ``rtl/dmr_voters_ibdual.v``  ``ibdual_maj3_1``, ``ibdual_sv_1``             hybrid
+=======  ===========================  =============================================  ========
 
 The kit self-voter is the MAJ3 structure with its output fed back into the
 o21ai's B1 input. OpenSTA cuts each loop at the first of its gates in the
