@@ -455,6 +455,6 @@ stands on the pending list under its own ``miss:`` row until the part lands.
        follows either clock, an OR or an AND of the clocks, and a MAJ3 with
        its ``a & b`` term lost each pass the workload and resets runs and
        fail the clocks run, each planted in a copy of the RTL.
-       signoff's mutants on the ibdual variant, with the default draw and
-       with ``--seed 2`` and ``--seed 3``, are given in the closing note of
-       the issue.
+       signoff's mutants on the ibdual variant of commit cfe5365 caught 30
+       of 30 mutants and 20 of 20 in control logic in each of the default
+       draw, ``--seed 2`` and ``--seed 3``, with no survivor.
