@@ -112,3 +112,8 @@ def test_no_flip_flop_of_copy_c_fails():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(SliceError, match="missing"):
         cycle.measure("ibdual", root=tmp_path)
+
+
+def test_run_without_signoff_database_fails(tmp_path):
+    with pytest.raises(SliceError, match="final.odb: missing; run signoff on dmr_reg16-kit first"):
+        cycle.run("kit", "slow_1p08V_125C", root=tmp_path)

@@ -1,17 +1,6 @@
 # the paths that set the slice's cycle time at one corner, on the routed
 # slice that signoff extracted
-foreach lib $::env(CYCLE_LIBS) {
-  read_liberty $lib
-}
-read_db $::env(CYCLE_ODB)
-
-# the SPEF names its own hierarchy divider
-sta::set_path_divider [lindex [exec grep -m1 DIVIDER $::env(CYCLE_SPEF)] 1]
-read_spef $::env(CYCLE_SPEF)
-sta::set_path_divider /
-
-set ::clock_tree_built 1
-source $::env(CYCLE_SDC)
+source [file join [file dirname [info script]] read_slice.tcl]
 
 # names hold brackets, which get_cells takes for a bus index
 lassign [split $::env(CYCLE_SV_OUTPUT) /] sv_cell sv_pin

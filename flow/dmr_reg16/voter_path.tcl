@@ -1,18 +1,7 @@
 # the worst register-to-register path of one bit from copy A through its MAJ3
 # voter vote_a, the multiplexer and its self-voter to copy C, on the routed
 # slice that signoff extracted, at the slow corner
-foreach lib $::env(VOTER_PATH_LIBS) {
-  read_liberty $lib
-}
-read_db $::env(VOTER_PATH_ODB)
-
-# the SPEF names its own hierarchy divider
-sta::set_path_divider [lindex [exec grep -m1 DIVIDER $::env(VOTER_PATH_SPEF)] 1]
-read_spef $::env(VOTER_PATH_SPEF)
-sta::set_path_divider /
-
-set ::clock_tree_built 1
-source $::env(VOTER_PATH_SDC)
+source [file join [file dirname [info script]] read_slice.tcl]
 
 # names hold brackets, which get_cells takes for a bus index, so they are
 # matched here by string match

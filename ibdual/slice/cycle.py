@@ -1,10 +1,10 @@
-import os
 import re
 import subprocess
 from pathlib import Path
 
 from ibdual.rules import ROOT
-from ibdual.slice import CORNERS, IBDUAL_LIB, KIT_LIB, VOTER_OUTPUTS, SliceError, expand, plain
+from ibdual.slice import CORNERS, VOTER_OUTPUTS, SliceError, plain
+from ibdual.slice.paths import sta_environment
 
 TOLERANCE = 0.001
 TERMS = ("clock_to_q", "maj3", "mux", "sv", "other", "wire", "setup", "w_set", "skew")
@@ -176,18 +176,8 @@ def read_report(text, source="cycle-time report"):
 
 def run(variant, corner, root=ROOT):
     """OpenSTA on the routed slice that signoff extracted, at one corner; returns the report's path."""
-    out = Path(root) / "build" / f"signoff/dmr_reg16-{variant}"
     report = Path(root) / "build" / f"dmr_reg16-{variant}" / f"cycle_{corner}.rpt"
-    environment = dict(os.environ,
-                       SLICE_VARIANT=variant,
-                       CYCLE_LIBS=" ".join(str(expand(path.format(corner=corner), root)) for path in (KIT_LIB, IBDUAL_LIB)),
-                       CYCLE_ODB=str(out / "layout" / "final.odb"),
-                       CYCLE_SPEF=str(out / "parasitics" / f"{corner}.spef"),
-                       CYCLE_SDC=str(Path(root) / "flow" / "dmr_reg16" / "dmr_reg16.sdc"),
-                       CYCLE_SV_OUTPUT=VOTER_OUTPUTS[variant][1])
-    for name in ("CYCLE_ODB", "CYCLE_SPEF"):
-        if not Path(environment[name]).is_file():
-            raise SliceError(f"{environment[name]}: missing; run signoff on dmr_reg16-{variant} first")
+    environment = sta_environment(variant, corner, root, CYCLE_SV_OUTPUT=VOTER_OUTPUTS[variant][1])
     report.unlink(missing_ok=True)
     script = Path(root) / "flow" / "dmr_reg16" / "cycle_time.tcl"
     result = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],

@@ -153,22 +153,26 @@ def check_hand_delays(found, tolerance=0.05):
             for pin, reported, expected in found if abs(reported - expected) > tolerance * expected]
 
 
-def run_voter_path(variant, root=ROOT, bit=FIXED_BIT):
+def sta_environment(variant, corner, root=ROOT, **more):
+    """The environment of read_slice.tcl: both libraries of the corner, signoff's database and SPEF, the SDC."""
     out = Path(root) / "build" / f"signoff/dmr_reg16-{variant}"
-    report = Path(root) / "build" / f"dmr_reg16-{variant}" / "voter_path.rpt"
-    environment = dict(os.environ,
-                       SLICE_VARIANT=variant,
-                       VOTER_PATH_LIBS=" ".join(str(expand(path.format(corner=SLOW), root))
-                                                for path in (KIT_LIB, IBDUAL_LIB)),
-                       VOTER_PATH_ODB=str(out / "layout" / "final.odb"),
-                       VOTER_PATH_SPEF=str(out / "parasitics" / f"{SLOW}.spef"),
-                       VOTER_PATH_SDC=str(Path(root) / "flow" / "dmr_reg16" / "dmr_reg16.sdc"),
-                       VOTER_PATH_BIT=str(bit),
-                       VOTER_PATH_OUTPUTS=" ".join(VOTER_OUTPUTS[variant]),
-                       VOTER_PATH_REPORT=str(report))
-    for name in ("VOTER_PATH_ODB", "VOTER_PATH_SPEF"):
+    environment = dict(os.environ, SLICE_VARIANT=variant,
+                       SLICE_STA_LIBS=" ".join(str(expand(path.format(corner=corner), root))
+                                               for path in (KIT_LIB, IBDUAL_LIB)),
+                       SLICE_STA_ODB=str(out / "layout" / "final.odb"),
+                       SLICE_STA_SPEF=str(out / "parasitics" / f"{corner}.spef"),
+                       SLICE_STA_SDC=str(Path(root) / "flow" / "dmr_reg16" / "dmr_reg16.sdc"), **more)
+    for name in ("SLICE_STA_ODB", "SLICE_STA_SPEF"):
         if not Path(environment[name]).is_file():
             raise SliceError(f"{environment[name]}: missing; run signoff on dmr_reg16-{variant} first")
+    return environment
+
+
+def run_voter_path(variant, root=ROOT, bit=FIXED_BIT):
+    report = Path(root) / "build" / f"dmr_reg16-{variant}" / "voter_path.rpt"
+    environment = sta_environment(variant, SLOW, root, VOTER_PATH_BIT=str(bit),
+                                  VOTER_PATH_OUTPUTS=" ".join(VOTER_OUTPUTS[variant]),
+                                  VOTER_PATH_REPORT=str(report))
     report.unlink(missing_ok=True)
     script = Path(root) / "flow" / "dmr_reg16" / "voter_path.tcl"
     result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], env=environment,
