@@ -43,9 +43,7 @@ proc slice_bands {strip} {
   lappend edges [expr {[lindex $edges 2] + $band * $site_width}]
   lappend edges [expr {[lindex $edges 3] + $strip * $site_width}] $right
 
-  foreach copy {a c b} {x0 x1} [list [lindex $edges 0] [lindex $edges 1] \
-                                    [lindex $edges 2] [lindex $edges 3] \
-                                    [lindex $edges 4] [lindex $edges 5]] {
+  foreach copy {a c b} {x0 x1} $edges {
     set region [odb::dbRegion_create $block band_$copy]
     $region setRegionType EXCLUSIVE
     odb::dbBox_create $region $x0 $bottom $x1 $top
