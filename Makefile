@@ -118,10 +118,13 @@ views: all
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# The flip-flop's setup and removal are checked against a direct ngspice sweep.
 # The ibdual slice gets a whole run, the kit slice the groups that can differ
 # on the same RTL. Both feed the comparison of the two variants.
 signoff: all
 	signoff run signoff/ibdual.toml
+	$(PYTHON) -m ibdual.handcheck --corner slow_1p08V_125C --lib build/lib/ibdual_slow_1p08V_125C.lib --jobs $(JOBS) \
+	  --out build/handcheck.rpt
 	signoff run signoff/dmr_reg16.toml -D variant=ibdual
 	signoff run signoff/dmr_reg16.toml -D variant=kit --only gatesim,logic,timing,layout
 	$(PYTHON) -m ibdual.slice cells
