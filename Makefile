@@ -52,9 +52,10 @@ build/extracted/%.spice: build/gds/%.gds cdl/%.cdl signoff/ibdual.toml
 	signoff extract signoff/ibdual.toml $*
 	@test -s $@ || { echo "$@: signoff extract wrote no netlist"; exit 1; }
 
+# a cell of lib/cells.toml is characterised once its layout script is there
 build/lib/ibdual_%.lib: $(EXTRACTED) $(LEF) $(LOGIC_CELLS:%=cdl/%.cdl) lib/cells.toml signoff/ibdual.limits.toml signoff/ibdual.toml $(wildcard ibdual/*.py)
 	@mkdir -p $(@D)
-	$(PYTHON) -m ibdual.char --corner $* --jobs $(JOBS) --out $@
+	$(PYTHON) -m ibdual.char --corner $* --jobs $(JOBS) --cells $(sort $(LOGIC_CELLS)) --out $@
 
 build/verilog/%.v: build/lib/ibdual_typ_1p20V_25C.lib lib/cells.toml ibdual/verilog.py
 	@mkdir -p $(@D)

@@ -426,7 +426,10 @@ stands on the pending list under its own ``miss:`` row until the part lands.
        budget recounted on a run pinned to two cores.
      - ``.ci/run`` stage times pinned to two cores with the flip-flop
        characterised.
-     - Not built yet (the hardened flip-flop, ``brief:cell:ibdual_dfrbpq_1``).
+     - The characteriser is built (``ibdual/flop.py``). On a stand-in netlist
+       made from the schematic, with four jobs, one corner of the flip-flop
+       took 283 s to 409 s of CPU. The pinned ``.ci/run`` waits for the
+       layout (``brief:cell:ibdual_dfrbpq_1``).
    * - DR27
      - A secant search for a 10% push-out leaves its bracket where clock-to-Q
        is flat, and removal has no push-out, so a push-out search returns
@@ -437,7 +440,14 @@ stands on the pending list under its own ``miss:`` row until the part lands.
        reset rail.
      - signoff's arcs check on the flip-flop's constraints, and a hand sweep
        of one removal point.
-     - Not built yet (the hardened flip-flop, ``brief:cell:ibdual_dfrbpq_1``).
+     - Built in ``ibdual/search.py`` and ``ibdual/flop.py``. A hand sweep of
+       removal at the first grid point of the typical corner, on the
+       stand-in netlist, moved its boundary from -177 ps to -131 ps when the
+       window after the last edge grew from one reference delay to 1 ns or
+       more, so the rail test's window is 2 ns. At that point every
+       constraint's worst case passes at its value and fails 30% short of
+       it. signoff's arcs check waits for the layout
+       (``brief:cell:ibdual_dfrbpq_1``).
    * - DR28
      - After a lone edge on each clock, copies A and B hold the new word and
        copy C the old one, so only the A-B term of the MAJ3 decides, and a

@@ -321,3 +321,128 @@ against 585.9 ps and 506.5 ps in the kit's
 ``sg13g2_stdcell_fast_1p32V_m40C.lib``. The test holds each delay within 10%
 of the kit's and the ratio of rise to fall within 5% of the kit's ratio, so a
 doubled table or a swapped edge fails it.
+
+Sequential characterisation
+---------------------------
+
+A cell of kind ``flip_flop`` in ``lib/cells.toml`` names its clock, data and
+clear pins in its ``ff`` entry, and the nodes of its master and slave latches
+in ``storage``, each with its level while the latch holds 1. A latch that is
+closed at the start of a run is held there by ``.ic`` on these nodes, which
+ngspice releases when the transient starts. A ``.nodeset`` is not enough,
+because the operating point took the slave of ``ibdual_dfrbpq_1`` to 0 with
+the clock low and the data high, whatever it was set to. The extracted
+netlist must keep these net names.
+
+The ``rising_edge`` arc from CLK and the ``clear`` arc from RESET_B use the
+seven by seven grid. One transient per slew holds seven copies of the cell,
+one per load, which are cleared with Q at 1, released, clocked to 1 and then,
+after the clock and the data fall, clocked to 0. Two more copies in the same
+transient toggle each input while Q holds at 0. They give the passive energy
+of each pin, of the data pin with the clock low and with it high, and the pin
+capacitance at the second slew. Every step has a window of the combinational
+cells' length.
+
+The energy of a window is the supply's energy less the leakage of the state
+in which the window ends, and less the CV² of the load where Q rises. The
+current at the window's end is no measure of leakage here, because a
+floating stack node keeps it falling for tens of nanoseconds after the reset.
+Leakage is given for twelve states of CLK, D, RESET_B and the stored Q, with
+Q at 0 while RESET_B is low.
+
+Constraints use the kit's first, second and last constraint slews (0.0186,
+0.51636 and 2.5074 ns) on both pins, with 1 fF on Q. A pulse is made of two
+straight ramps, so a pulse narrower than its ramp is a triangle. Each
+constraint is found by one of two tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 38 24
+
+   * - Liberty group
+     - pins
+     - stimulus
+     - test
+   * - ``setup_rising``
+     - D to CLK
+     - D moves before CLK rises
+     - push-out
+   * - ``hold_rising``
+     - D to CLK
+     - D moves after CLK rises, away from the level taken in
+     - push-out
+   * - ``recovery_rising``
+     - RESET_B to CLK
+     - RESET_B is released before CLK rises, with D at 1
+     - push-out
+   * - ``removal_rising``
+     - RESET_B to CLK
+     - RESET_B is released after CLK rises, with D at 1
+     - rail, from the start
+   * - ``min_pulse_width``, rise
+     - CLK
+     - a high pulse, with D at 0 and at 1, the wider result
+     - push-out
+   * - ``min_pulse_width``, fall
+     - CLK
+     - a low pulse, with D at 0 and at 1, the wider result, timed from the
+       rising edge
+     - push-out
+   * - ``min_pulse_width``, fall
+     - RESET_B
+     - a low pulse with Q at 1 and the clock held low and high, the wider
+       result
+     - rail, from the pulse's end
+
+The push-out test samples Q 1.1 times its reference delay after the related
+edge. The reference delay is clock-to-Q (reset-to-Q for the reset's pulse) in
+the same run with the constrained edge 1 ns clear of the related one, or
+after the run's end. From the sample to one reference delay after the later
+of the sample and the last edge, Q must stay past 50% of the swing, so a Q
+that moves late or falls back fails. The constraint is where clock-to-Q has
+pushed out by 10%. The rail test holds Q within 10% of VDD of 0 up to 2 ns
+after the last edge. At the typical corner a window of one reference delay
+gave a removal 46 ps below the one that windows of 1 to 4 ns give, because a
+half-written latch can take a nanosecond to fall back.
+
+Each grid point's search starts from the result of the point before it, with
+the rows walked back and forth so that the two points are neighbours. It
+steps by 50 ps, doubling each step, until the test's result changes, and
+then narrows that bracket by the Illinois method until it is no wider than
+1 ps. The value is the bracket's passing end. A search that finds no bracket
+in ten steps, or does not narrow to 1 ps in 24 Illinois steps, and a run whose
+measure is missing, stop the characterisation. The message names the group,
+the pin, the case, both slews, the corner and the offset, and no Liberty is
+written. Each table runs in one interactive ngspice (``spice.Session``), which
+reads and expands the netlist once and alters the sources between runs.
+
+Truncation error sets ngspice's step, with ``trtol`` at 1 (0.1 ns step limit)
+in the searches, and ``trtol`` at 1 with ``chgtol`` at 1 fC (0.5 ns limit) in
+the arc runs. The default ``chgtol`` of 10 fC exceeds the charge of a 1 fF
+node and left its slews 2 ps (4%) off a run with 1 ps steps. With these
+settings every delay and slew at the first and last slews came within 0.6%
+of runs with 1 to 5 ps steps, and the setup table within 1.3% of 2 ps steps.
+
+The Verilog model is a user-defined primitive in which the reset wins over
+the clock, with a notifier that the timing checks toggle. The specify block
+has the path delays at the second slew and second load, and
+``$setuphold``, ``$recrem`` and ``$width`` at the first constraint slew of
+both pins, all from the typical Liberty.
+
+The Makefile characterises only the cells that have a layout script, so the
+flip-flop joins the Liberty with its layout. On a stand-in netlist made from
+the schematic, ``python3 -m ibdual.char --jobs 4 --cells ibdual_dfrbpq_1``
+took the CPU times below on a machine shared with other runs. The constraint
+searches take 55% to 60% of it, the arc runs about 40% and leakage the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CPU
+   * - typ_1p20V_25C
+     - 283 s
+   * - slow_1p08V_125C
+     - 309 s
+   * - fast_1p32V_m40C
+     - 409 s

@@ -2,6 +2,8 @@ import re
 
 SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+# the kit's first, second and last constraint slews
+CONSTRAINT_SLEWS = [0.0186, 0.51636, 2.5074]
 
 HEADER = """\
 library ({name}) {{
@@ -53,6 +55,23 @@ library ({name}) {{
   }}
 """
 
+SEQUENTIAL_TEMPLATES = """\
+  lu_table_template (constraint_3x3) {{
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("{slews}");
+    index_2 ("{slews}");
+  }}
+  lu_table_template (width_3) {{
+    variable_1 : constrained_pin_transition;
+    index_1 ("{slews}");
+  }}
+  power_lut_template (passive_energy_7) {{
+    variable_1 : input_transition_time;
+    index_1 ("{passive}");
+  }}
+"""
+
 
 def number(value):
     text = f"{value:.6g}"
@@ -74,23 +93,38 @@ def table(kind, template, values, indent):
     return "\n".join(lines)
 
 
-def header(name, vdd, temp, comment):
-    return HEADER.format(name=name, comment=comment, vdd=number(vdd), temp=number(temp),
+def header(name, vdd, temp, comment, sequential=False):
+    text = HEADER.format(name=name, comment=comment, vdd=number(vdd), temp=number(temp),
                          max_slew=number(SLEWS[-1]), slews=row(SLEWS), loads=row(LOADS))
+    if sequential:
+        text += SEQUENTIAL_TEMPLATES.format(slews=row(CONSTRAINT_SLEWS), passive=row(SLEWS))
+    return text
 
 
-def cell(name, area, footprint, leakage, inputs, outputs, statetable=None):
+def cell(name, area, footprint, leakage, inputs, outputs, statetable=None, ff=None, pins=None):
     """Liberty text of one cell.
 
     leakage: [(when, pW)]; inputs: {pin: (rise_pf, fall_pf)};
     outputs: {pin: {"function", "max_capacitance", "arcs": [arc]}} where an arc holds
     related, sense, when, and 7x7 tables cell_rise, rise_transition, cell_fall,
     fall_transition, rise_power, fall_power. With statetable ({"inputs", "node",
-    "table": [rows]}), the output functions are state functions of its node."""
+    "table": [rows]}), the output functions are state functions of its node.
+
+    A sequential cell gives ff ({"clocked_on", "next_state", "clear"}) for an
+    ff (IQ,IQN) group, an arc's type (rising_edge, clear) and only the tables
+    that it has. pins: {pin: {"clock", "timing", "power"}} adds to inputs;
+    a timing group holds related, type, and rise_constraint or
+    fall_constraint, 3x3 by constrained and related slew or three values for
+    min_pulse_width; a power group holds when and seven values of
+    rise_power and fall_power, one per slew."""
     text = [f"  cell ({name}) {{", f"    area : {number(area)};", f'    cell_footprint : "{footprint}";']
     text.append(f"    cell_leakage_power : {number(sum(value for _, value in leakage) / len(leakage))};")
     for when, value in leakage:
         text += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
+    if ff:
+        text.append("    ff (IQ,IQN) {")
+        text += [f'      {key} : "{ff[key]}";' for key in ("clear", "clocked_on", "next_state") if ff.get(key)]
+        text.append("    }")
     if statetable:
         node, rows = statetable["node"], statetable["table"]
         text.append(f'    statetable ("{statetable["inputs"]}", "{node}") {{')
@@ -102,24 +136,48 @@ def cell(name, area, footprint, leakage, inputs, outputs, statetable=None):
                  f"      max_capacitance : {number(spec['max_capacitance'])};"]
         for arc in spec["arcs"]:
             text += ["      timing () {", f'        related_pin : "{arc["related"]}";',
-                     f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+                     f"        timing_sense : {arc['sense']};",
+                     f"        timing_type : {arc.get('type', 'combinational')};"]
             if arc.get("when"):
                 text += [f'        when : "{arc["when"]}";', f'        sdf_cond : "{arc["sdf_cond"]}";']
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                text.append(table(kind, "delay_7x7", arc[kind], 8))
+                if kind in arc:
+                    text.append(table(kind, "delay_7x7", arc[kind], 8))
             text.append("      }")
         for arc in spec["arcs"]:
             text += ["      internal_power () {", f'        related_pin : "{arc["related"]}";']
             if arc.get("when"):
                 text.append(f'        when : "{arc["when"]}";')
             for kind in ("rise_power", "fall_power"):
-                text.append(table(kind, "energy_7x7", arc[kind], 8))
+                if kind in arc:
+                    text.append(table(kind, "energy_7x7", arc[kind], 8))
             text.append("      }")
         text.append("    }")
     for pin, (rise, fall) in inputs.items():
-        text += [f"    pin ({pin}) {{", '      direction : "input";', f"      max_transition : {number(SLEWS[-1])};",
+        extra = (pins or {}).get(pin, {})
+        text += [f"    pin ({pin}) {{", '      direction : "input";']
+        if extra.get("clock"):
+            text.append("      clock : true;")
+        text += [f"      max_transition : {number(SLEWS[-1])};",
                  f"      capacitance : {number((rise + fall) / 2)};", f"      rise_capacitance : {number(rise)};",
-                 f"      fall_capacitance : {number(fall)};", "    }"]
+                 f"      fall_capacitance : {number(fall)};"]
+        for group in extra.get("timing", []):
+            text += ["      timing () {", f'        related_pin : "{group["related"]}";',
+                     f"        timing_type : {group['type']};"]
+            for kind in ("rise_constraint", "fall_constraint"):
+                if kind in group:
+                    values = group[kind]
+                    flat = not isinstance(values[0], (list, tuple))
+                    text.append(table(kind, "width_3" if flat else "constraint_3x3", [values] if flat else values, 8))
+            text.append("      }")
+        for group in extra.get("power", []):
+            text.append("      internal_power () {")
+            if group.get("when"):
+                text.append(f'        when : "{group["when"]}";')
+            for kind in ("rise_power", "fall_power"):
+                text.append(table(kind, "passive_energy_7", [group[kind]], 8))
+            text.append("      }")
+        text.append("    }")
     text.append("  }")
     return "\n".join(text)
 
@@ -130,13 +188,8 @@ def footer():
 
 def read_tables(text, cell_name):
     """{(related, when): {kind: 7x7}} of one cell in Liberty written by this module."""
-    start = re.search(rf"^  cell \({re.escape(cell_name)}\) \{{", text, re.MULTILINE)
-    if not start:
-        raise ValueError(f"no cell {cell_name}")
-    end = text.find("\n  }\n", start.end())
-    body = text[start.end():end if end >= 0 else len(text)]
     arcs = {}
-    for timing in re.finditer(r"timing \(\) \{(.*?)\n      \}", body, re.DOTALL):
+    for timing in re.finditer(r"timing \(\) \{(.*?)\n      \}", cell_body(text, cell_name), re.DOTALL):
         group = timing.group(1)
         related = re.search(r'related_pin : "([^"]+)"', group).group(1)
         when = re.search(r'when : "([^"]+)"', group)
@@ -144,5 +197,44 @@ def read_tables(text, cell_name):
         for kind, values in re.findall(r"(\w+) \(delay_7x7\) \{\s*values \((.*?)\);", group, re.DOTALL):
             rows = re.findall(r'"([^"]*)"', values)
             tables[kind] = [[float(value) for value in line.split(",")] for line in rows]
-        arcs[(related, when.group(1) if when else None)] = tables
+        # a flip-flop's constraints have no delay tables
+        if tables:
+            arcs[(related, when.group(1) if when else None)] = tables
     return arcs
+
+
+def cell_body(text, cell_name):
+    start = re.search(rf"^  cell \({re.escape(cell_name)}\) \{{", text, re.MULTILINE)
+    if not start:
+        raise ValueError(f"no cell {cell_name}")
+    end = text.find("\n  }\n", start.end())
+    return text[start.end():end if end >= 0 else len(text)]
+
+
+def read_groups(text, cell_name):
+    """Timing and internal power groups of one cell in Liberty written by this
+    module, as {pin: {"timing": [group], "power": [group]}}. A group holds
+    related, type and when as written, and each of its tables as rows."""
+    pins = {}
+    body = cell_body(text, cell_name)
+    for pin in re.finditer(r"^    pin \((\w+)\) \{\n(.*?)^    \}$", body, re.MULTILINE | re.DOTALL):
+        found = pins[pin.group(1)] = {"timing": [], "power": []}
+        for kind, group in re.findall(r"^      (timing|internal_power) \(\) \{\n(.*?)^      \}$", pin.group(2),
+                                      re.MULTILINE | re.DOTALL):
+            entry = {}
+            for key, pattern in (("related", r'related_pin : "([^"]+)"'), ("type", r"timing_type : (\w+);"),
+                                 ("when", r'when : "([^"]+)"')):
+                match = re.search(pattern, group)
+                entry[key] = match.group(1) if match else None
+            for table_kind, values in re.findall(r"(\w+) \(\w+\) \{\s*values \((.*?)\);", group, re.DOTALL):
+                rows = re.findall(r'"([^"]*)"', values)
+                entry[table_kind] = [[float(value) for value in line.split(",")] for line in rows]
+            found["timing" if kind == "timing" else "power"].append(entry)
+    return pins
+
+
+def read_ff(text, cell_name):
+    found = re.search(r"^    ff \(IQ,IQN\) \{\n(.*?)^    \}$", cell_body(text, cell_name), re.MULTILINE | re.DOTALL)
+    if not found:
+        raise ValueError(f"{cell_name} has no ff group")
+    return dict(re.findall(r'(\w+) : "([^"]*)";', found.group(1)))

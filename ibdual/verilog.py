@@ -9,6 +9,10 @@ from ibdual.rules import ROOT
 
 # the specify delays are the typical Liberty's at this slew and load index
 SPECIFY_POINT = (1, 1)
+# a flip-flop's timing checks are the typical Liberty's at the first
+# constraint slew of both pins
+CHECK_POINT = (0, 0)
+NOTIFIER = "notifier"
 
 
 def module(name, lib_text, root=ROOT):
@@ -24,6 +28,10 @@ def module(name, lib_text, root=ROOT):
     if name in table:
         body = [f"  {line}" for line in table[name]["verilog"].strip().splitlines()]
         lines += ["", *body, "", "  specify"]
+        if table[name].get("kind") == "flip_flop":
+            lines += [f"    {line}" for line in flop_specify(name, table[name], outputs[0], lib_text)]
+            lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
+            return "\n".join(lines)
         arcs = liberty.read_tables(lib_text, name)
         if not arcs:
             raise CharError(f"the Liberty has no timing for {name}")
@@ -39,6 +47,54 @@ def module(name, lib_text, root=ROOT):
         lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
+
+
+def flop_specify(name, spec, output, lib_text):
+    """Path delays and timing checks of a flip-flop, each from one table entry."""
+    if NOTIFIER not in spec["verilog"]:
+        raise CharError(f"the Verilog body of {name} declares no {NOTIFIER}")
+    ff = spec["ff"]
+    clock, data, clear = ff["clocked_on"], ff["next_state"], ff["clear"].replace(" ", "")
+    reset = clear.removeprefix("!")
+    assertion, release = ("negedge", "posedge") if clear.startswith("!") else ("posedge", "negedge")
+    groups = liberty.read_groups(lib_text, name)
+
+    def group(pin, kind, related):
+        found = [entry for entry in groups.get(pin, {}).get("timing", [])
+                 if entry["type"] == kind and entry["related"] == related]
+        if len(found) != 1:
+            raise CharError(f"the Liberty has {len(found)} {kind} groups of {pin} to {related} for {name}, not one")
+        return found[0]
+
+    def value(entry, table, point):
+        if table not in entry:
+            raise CharError(f"the {entry['type']} group of {name} to {entry['related']} has no {table}")
+        rows = entry[table]
+        return liberty.number(rows[0][point[0]] if entry["type"] == "min_pulse_width" else rows[point[0]][point[1]])
+
+    clocked, cleared = group(output, "rising_edge", clock), group(output, "clear", reset)
+    setup, hold = group(data, "setup_rising", clock), group(data, "hold_rising", clock)
+    recovery, removal = group(reset, "recovery_rising", clock), group(reset, "removal_rising", clock)
+    clock_width, reset_width = group(clock, "min_pulse_width", clock), group(reset, "min_pulse_width", reset)
+    release_table = "rise_constraint" if release == "posedge" else "fall_constraint"
+    reset_table = "fall_constraint" if assertion == "negedge" else "rise_constraint"
+
+    # path delays
+    fall = value(cleared, "cell_fall", SPECIFY_POINT)
+    lines = [f"(posedge {clock} => ({output} : {data})) = "
+             f"({value(clocked, 'cell_rise', SPECIFY_POINT)}, {value(clocked, 'cell_fall', SPECIFY_POINT)});",
+             f"({assertion} {reset} => ({output} : 1'b0)) = ({fall}, {fall});"]
+
+    # timing checks
+    for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+        lines.append(f"$setuphold (posedge {clock}, {edge} {data}, {value(setup, table, CHECK_POINT)}, "
+                     f"{value(hold, table, CHECK_POINT)}, {NOTIFIER});")
+    lines.append(f"$recrem ({release} {reset}, posedge {clock}, {value(recovery, release_table, CHECK_POINT)}, "
+                 f"{value(removal, release_table, CHECK_POINT)}, {NOTIFIER});")
+    lines += [f"$width (posedge {clock}, {value(clock_width, 'rise_constraint', CHECK_POINT)}, 0, {NOTIFIER});",
+              f"$width (negedge {clock}, {value(clock_width, 'fall_constraint', CHECK_POINT)}, 0, {NOTIFIER});",
+              f"$width ({assertion} {reset}, {value(reset_width, reset_table, CHECK_POINT)}, 0, {NOTIFIER});"]
+    return lines
 
 
 def main(argv=None):
