@@ -428,7 +428,7 @@ stands on the pending list under its own ``miss:`` row until the part lands.
        characterised.
      - The characteriser is built (``ibdual/flop.py``). On a stand-in netlist
        made from the schematic, with four jobs, one corner of the flip-flop
-       took 283 s to 409 s of CPU. The pinned ``.ci/run`` waits for the
+       took 335 s to 352 s of CPU. The pinned ``.ci/run`` waits for the
        layout (``brief:cell:ibdual_dfrbpq_1``).
    * - DR27
      - A secant search for a 10% push-out leaves its bracket where clock-to-Q
@@ -441,10 +441,11 @@ stands on the pending list under its own ``miss:`` row until the part lands.
      - signoff's arcs check on the flip-flop's constraints, and a hand sweep
        of one removal point.
      - Built in ``ibdual/search.py`` and ``ibdual/flop.py``. A hand sweep of
-       removal at the first grid point of the typical corner, on the
-       stand-in netlist, moved its boundary from -177 ps to -131 ps when the
-       window after the last edge grew from one reference delay to 1 ns or
-       more, so the rail test's window is 2 ns. At that point every
+       removal at the first grid point, on the stand-in netlist, moved its
+       boundary from -107 ps to -87 ps at the typical corner and from
+       -189 ps to -142 ps at the slow corner when the window after the last
+       edge grew from one reference delay to 1 ns or more, so the rail
+       test's window is 2 ns. At that point of both corners every
        constraint's worst case passes at its value and fails 30% short of
        it. signoff's arcs check waits for the layout
        (``brief:cell:ibdual_dfrbpq_1``).

@@ -330,9 +330,9 @@ clear pins in its ``ff`` entry, and the nodes of its master and slave latches
 in ``storage``, each with its level while the latch holds 1. A latch that is
 closed at the start of a run is held there by ``.ic`` on these nodes, which
 ngspice releases when the transient starts. A ``.nodeset`` is not enough,
-because the operating point took the slave of ``ibdual_dfrbpq_1`` to 0 with
-the clock low and the data high, whatever it was set to. The extracted
-netlist must keep these net names.
+because with the schematic of 56bb9d1 the operating point took the slave of
+``ibdual_dfrbpq_1`` to 0 with the clock low and the data high, whatever it
+was set to. The extracted netlist must keep these net names.
 
 The ``rising_edge`` arc from CLK and the ``clear`` arc from RESET_B use the
 seven by seven grid. One transient per slew holds seven copies of the cell,
@@ -401,9 +401,10 @@ after the run's end. From the sample to one reference delay after the later
 of the sample and the last edge, Q must stay past 50% of the swing, so a Q
 that moves late or falls back fails. The constraint is where clock-to-Q has
 pushed out by 10%. The rail test holds Q within 10% of VDD of 0 up to 2 ns
-after the last edge. At the typical corner a window of one reference delay
-gave a removal 46 ps below the one that windows of 1 to 4 ns give, because a
-half-written latch can take a nanosecond to fall back.
+after the last edge. At the slow corner a window of one reference delay gave
+a removal 47 ps below, and a reset pulse width 50 ps below, the ones that
+windows of 1 to 4 ns give, because a half-written latch can take most of a
+nanosecond to fall back.
 
 Each grid point's search starts from the result of the point before it, with
 the rows walked back and forth so that the two points are neighbours. It
@@ -420,8 +421,9 @@ Truncation error sets ngspice's step, with ``trtol`` at 1 (0.1 ns step limit)
 in the searches, and ``trtol`` at 1 with ``chgtol`` at 1 fC (0.5 ns limit) in
 the arc runs. The default ``chgtol`` of 10 fC exceeds the charge of a 1 fF
 node and left its slews 2 ps (4%) off a run with 1 ps steps. With these
-settings every delay and slew at the first and last slews came within 0.6%
-of runs with 1 to 5 ps steps, and the setup table within 1.3% of 2 ps steps.
+settings every delay and slew at the first and last slews of the slow corner
+came within 1% of runs with 1 and 2 ps steps, and the typical setup table
+within 8 ps of 2 ps steps.
 
 The Verilog model is a user-defined primitive in which the reset wins over
 the clock, with a notifier that the timing checks toggle. The specify block
@@ -433,7 +435,7 @@ The Makefile characterises only the cells that have a layout script, so the
 flip-flop joins the Liberty with its layout. On a stand-in netlist made from
 the schematic, ``python3 -m ibdual.char --jobs 4 --cells ibdual_dfrbpq_1``
 took the CPU times below on a machine shared with other runs. The constraint
-searches take 55% to 60% of it, the arc runs about 40% and leakage the rest.
+searches take about 60% of it, the arc runs about 40% and leakage the rest.
 
 .. list-table::
    :header-rows: 1
@@ -441,8 +443,8 @@ searches take 55% to 60% of it, the arc runs about 40% and leakage the rest.
    * - corner
      - CPU
    * - typ_1p20V_25C
-     - 283 s
+     - 335 s
    * - slow_1p08V_125C
-     - 309 s
+     - 346 s
    * - fast_1p32V_m40C
-     - 409 s
+     - 352 s

@@ -14,8 +14,8 @@ REF_WINDOW_NS = 3.0
 # typical corner's first grid points within 1 ps of this one.
 SETTLE_PER_REF = 1.0
 # Near its boundary a rail test leaves a latch half written, which can take
-# a nanosecond to fall back. At the slow corner a 0.6 ns window gave a
-# removal 12 ps below the one that windows of 1 to 4 ns give.
+# most of a nanosecond to fall back. At the slow corner a window of one
+# reference delay gave a removal 47 ps below the one that 1 to 4 ns give.
 RAIL_WINDOW_NS = 2.0
 SEARCH_STEP_NS = 0.05
 
@@ -25,9 +25,9 @@ ARC_TMAX_NS = 0.5
 LEAKAGE_NS = 5.0
 # The default chgtol of 10 fC exceeds the charge of a 1 fF node, so its edges
 # got coarse steps and its slews came 2 ps (4%) off a run with 1 ps steps.
-# With trtol 1 and chgtol 1 fC every delay and slew is within 0.6% of it. The
-# searches sample a level and take trtol 1 alone, within 1.3% of 2 ps steps
-# and a fifth cheaper.
+# With trtol 1 and chgtol 1 fC every delay and slew is within 1% of it. The
+# searches sample a level rather than an edge and take trtol 1 alone, which
+# kept the setup table within 8 ps of 2 ps steps.
 OPTIONS = char.OPTIONS + " trtol=1"
 ARC_OPTIONS = OPTIONS + " chgtol=1e-15"
 
@@ -95,9 +95,9 @@ class Flop:
         """Initial conditions of a latch's nodes while it holds value.
 
         ngspice holds them through the operating point and lets go at the
-        start of the transient. A .nodeset is not enough: in the state
-        CLK = 0, D = 1 the operating point took the slave to 0 whatever it
-        was set to."""
+        start of the transient. A .nodeset is not enough, because with the
+        schematic of 56bb9d1 the operating point at CLK = 0 and D = 1 took
+        the slave to 0 whatever it was set to."""
         return [f"v({instance}.{node})={vdd * (value ^ inverted)}" for node, inverted in self.storage[latch]]
 
 
