@@ -9,6 +9,8 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
     "prBoundary": (189, 4),
@@ -97,6 +99,13 @@ class Template:
 
     def metal(self, left, bottom, right, top):
         return self.box("Metal1", left, bottom, right, top)
+
+    def via1(self, x, y):
+        half = self.rules.nm("V1_a") // 2
+        return self.box("Via1", x - half, y - half, x + half, y + half)
+
+    def metal2(self, left, bottom, right, top):
+        return self.box("Metal2", left, bottom, right, top)
 
     # template frame
 
