@@ -22,6 +22,10 @@ SETTLE_NS = 0.5
 STEP_NS = 0.002
 REFERENCE_NS = 1.0
 
+# a slave that is left half written can resolve late, so Q is watched well past
+# one clock-to-Q
+REMOVAL_WINDOW_NS = 2.0
+
 # a coarse sweep finds the crossing, a fine one steps through its interval
 COARSE_NS = [round(-0.4 + 0.05 * index, 3) for index in range(21)]
 FINE_POINTS = 21
@@ -118,15 +122,16 @@ def deck(kind, offsets, conditions, netlist):
     setup: D rises offset ns before the clock edge, with Q reset to 0 beforehand.
     A second edge follows, so that Q always rises and a capture missed at the
     first edge shows as a clock-to-Q longer than SECOND_EDGE_NS.
-    removal: RESET_B rises offset ns after the clock edge, with D high."""
+    removal: RESET_B rises offset ns after the clock edge, with D high, and
+    the clock stays high while Q is watched for REMOVAL_WINDOW_NS."""
     vdd = conditions["vdd"]
     clock = half_time(EDGE_NS)
-    stop = EDGE_NS + SECOND_EDGE_NS + (SETTLE_NS if kind == "setup" else 0)
+    stop = EDGE_NS + (SECOND_EDGE_NS + SETTLE_NS if kind == "setup" else REMOVAL_WINDOW_NS)
     second = half_time(EDGE_NS + SECOND_EDGE_NS)
     fall = half_time(EDGE_NS + SECOND_EDGE_NS / 2)
+    edges = ramp(clock, 0, vdd) + (f" {ramp(fall, vdd, 0)} {ramp(second, 0, vdd)}" if kind == "setup" else "")
     lines = [f"* {CELL} {kind} sweep", *spice.model_lines(conditions["process"]), f".include {netlist}",
-             f".temp {conditions['temp']}", f"vvdd VDD 0 {vdd}", "vvss VSS 0 0",
-             f"vclk CLK 0 pwl(0 0 {ramp(clock, 0, vdd)} {ramp(fall, vdd, 0)} {ramp(second, 0, vdd)})"]
+             f".temp {conditions['temp']}", f"vvdd VDD 0 {vdd}", "vvss VSS 0 0", f"vclk CLK 0 pwl(0 0 {edges})"]
     for index, offset in enumerate(offsets):
         if kind == "setup":
             data = half_time(EDGE_NS - offset)
@@ -143,7 +148,7 @@ def deck(kind, offsets, conditions, netlist):
             lines += [f"meas tran cq{index} trig v(clk) val={half} rise=1 targ v(q{index}) val={half} rise=1",
                       f'echo "RESULT cq{index} = $&cq{index}"']
         else:
-            lines += [f"meas tran peak{index} max v(q{index}) from={EDGE_NS}n to={EDGE_NS + SECOND_EDGE_NS / 2}n",
+            lines += [f"meas tran peak{index} max v(q{index}) from={EDGE_NS}n to={stop}n",
                       f'echo "RESULT peak{index} = $&peak{index}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

@@ -102,3 +102,12 @@ def test_compare_fails_where_a_swap_cannot_be_told_apart():
 def test_factor_of_two_and_swapped_sense_fail():
     assert not handcheck.compare("setup", 215.0, 430.0, 260.0, "D falling")[1]
     assert not handcheck.compare("removal", -146.0, 146.0, 200.0, "recovery")[1]
+
+
+def test_removal_deck_holds_the_clock_high_through_its_window():
+    conditions = {"process": "ss", "vdd": 1.08, "temp": 125}
+    text = handcheck.deck("removal", [-0.1], conditions, "/dev/null")
+    clock = next(line for line in text.splitlines() if line.startswith("vclk"))
+    assert clock.count("n ") == 2
+    window_end = handcheck.EDGE_NS + handcheck.REMOVAL_WINDOW_NS
+    assert f"from={handcheck.EDGE_NS}n to={window_end}n" in text
