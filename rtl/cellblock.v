@@ -7,25 +7,28 @@ module cellblock (
     output [3:0] q_n
 );
 
-    reg [3:0] copy_a, copy_b, copy_c;
-    wire [3:0] agreed;
+    reg [3:0] copy_a, copy_b;
+    wire [3:0] copy_c, agreed;
 
     always @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             copy_a <= 4'b0;
             copy_b <= 4'b0;
-            copy_c <= 4'b0;
         end else begin
             copy_a <= d_a;
             copy_b <= d_b;
-            copy_c <= agreed;
         end
 
-    // third copy
+    // third copy, in hardened flip-flops
     ibdual_sv_1 agree0 (.A(d_a[0]), .B(d_b[0]), .Z(agreed[0]));
     ibdual_sv_1 agree1 (.A(d_a[1]), .B(d_b[1]), .Z(agreed[1]));
     ibdual_sv_1 agree2 (.A(d_a[2]), .B(d_b[2]), .Z(agreed[2]));
     ibdual_sv_1 agree3 (.A(d_a[3]), .B(d_b[3]), .Z(agreed[3]));
+
+    ibdual_dfrbpq_1 hold0 (.CLK(clk), .D(agreed[0]), .RESET_B(rst_n), .Q(copy_c[0]));
+    ibdual_dfrbpq_1 hold1 (.CLK(clk), .D(agreed[1]), .RESET_B(rst_n), .Q(copy_c[1]));
+    ibdual_dfrbpq_1 hold2 (.CLK(clk), .D(agreed[2]), .RESET_B(rst_n), .Q(copy_c[2]));
+    ibdual_dfrbpq_1 hold3 (.CLK(clk), .D(agreed[3]), .RESET_B(rst_n), .Q(copy_c[3]));
 
     // voted outputs
     ibdual_maj3_1 vote0 (.A(copy_a[0]), .B(copy_b[0]), .C(copy_c[0]), .Z(q[0]));

@@ -201,19 +201,20 @@ def test_routed_block_counts_and_gaps(capsys):
                          "--lef", *map(str, LEF)])
     output = capsys.readouterr()
     assert status == 0, output.err
-    for cell in ("ibdual_inv_1", "ibdual_tap_1", "ibdual_maj3_1", "ibdual_sv_1"):
+    for cell in ("ibdual_inv_1", "ibdual_tap_1", "ibdual_maj3_1", "ibdual_sv_1", "ibdual_dfrbpq_1"):
         assert cell in output.out
 
 
 def test_routed_block_against_hand_count():
-    # rtl/cellblock.v instantiates four of each voter and inverter and one tap,
-    # and gaps.tcl holds its chain one, two and three sites apart
+    # rtl/cellblock.v instantiates four of each voter, inverter and hardened
+    # flip-flop and one tap, and gaps.tcl holds its chain one, two and three
+    # sites apart
     synthesised = block.netlist_masters((RUN / "1_2_yosys.v").read_text(), "1_2_yosys.v")
     def_text = (RUN / "6_final.def").read_text()
     final = block.def_masters(def_text)
     for counts in (synthesised, final):
-        assert {cell: counts[cell] for cell in ("ibdual_inv_1", "ibdual_tap_1", "ibdual_maj3_1", "ibdual_sv_1")} == {
-            "ibdual_inv_1": 4, "ibdual_tap_1": 1, "ibdual_maj3_1": 4, "ibdual_sv_1": 4}
+        hand = {"ibdual_inv_1": 4, "ibdual_tap_1": 1, "ibdual_maj3_1": 4, "ibdual_sv_1": 4, "ibdual_dfrbpq_1": 4}
+        assert {cell: counts[cell] for cell in hand} == hand
 
     _, _, components = block.parse_def(def_text)
     placed = {component["name"]: component for component in components}
