@@ -67,9 +67,13 @@ ibdual cells are instantiated in the RTL, never inferred. OpenROAD takes a
 cell whose function is Z = A for a buffer, and the resizer would take
 ``ibdual_inv_1`` for an inverter, so a block flow must:
 
-- mark every ibdual instance ``dont_touch`` before the first optimisation
-  step (in OpenROAD-flow-scripts, a ``PRE_FLOORPLAN_TCL`` hook, before
-  ``remove_buffers`` and ``eliminate_dead_logic``),
+- mark every ibdual instance other than the flip-flop ``dont_touch`` before
+  the first optimisation step (in OpenROAD-flow-scripts, a
+  ``PRE_FLOORPLAN_TCL`` hook, before ``remove_buffers`` and
+  ``eliminate_dead_logic``); the flip-flop is left free, because repair
+  buffers its clock and reset nets and cannot reconnect a pin of a
+  ``dont_touch`` instance (RSZ-3006 in global placement with four
+  flip-flops on one reset net),
 - join the instances' VDD and VSS pins with ``global_connect`` before they
   are marked, because ``global_connect`` skips ``dont_touch`` instances
   (warning ODB-0383) and leaves their rails unconnected in the netlist,
@@ -106,9 +110,9 @@ Routed test block
 ``rtl/cellblock.v`` is a small block that holds every row cell of the
 library, routed through OpenROAD-flow-scripts on the IHP platform with the
 configuration and hooks in ``flow/cellblock/``. Its register holds two data
-copies and a third copy written through ``ibdual_sv_1``. Each bit is voted by
-``ibdual_maj3_1`` and inverted by ``ibdual_inv_1``. The flip-flops and the
-clock tree's buffers are kit cells.
+copies in kit flip-flops and a third copy written through ``ibdual_sv_1``
+into ``ibdual_dfrbpq_1``. Each bit is voted by ``ibdual_maj3_1`` and inverted
+by ``ibdual_inv_1``. The clock tree's buffers are kit cells.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +162,8 @@ cells with no Liberty, such as the tap, so the final counts are read from the
 DEF. signoff's routed check then runs the kit's DRC and LVS on the block's
 GDS.
 
-The .ci/run of commit a9a7d5e gave the following.
+``make block`` and ``signoff run signoff/ibdual.toml`` on commit 12eff32
+gave the following.
 
 .. list-table::
    :header-rows: 1
@@ -168,20 +173,21 @@ The .ci/run of commit a9a7d5e gave the following.
      - result
    * - ibdual instances
      - 4 ``ibdual_inv_1``, 4 ``ibdual_maj3_1``, 4 ``ibdual_sv_1``,
-       1 ``ibdual_tap_1``, the same counts as synthesised
+       4 ``ibdual_dfrbpq_1``, 1 ``ibdual_tap_1``, the same counts as
+       synthesised
    * - ibdual fill
-     - 1090 ``ibdual_fill_2`` and 15 ``ibdual_fill_1`` in 11 rows of 207
+     - 994 ``ibdual_fill_2`` and 15 ``ibdual_fill_1`` in 11 rows of 207
        sites, no empty site
    * - kit instances
-     - 12 ``sg13g2_dfrbpq_1``, 3 ``sg13g2_buf_4`` of the clock tree,
-       2 ``sg13g2_buf_1`` from repair, 954 ``sg13g2_fill_2`` and 13
+     - 8 ``sg13g2_dfrbpq_1``, 3 ``sg13g2_buf_4`` of the clock tree,
+       2 ``sg13g2_buf_1`` from repair, 1008 ``sg13g2_fill_2`` and 13
        ``sg13g2_fill_1``
    * - filled gaps between ibdual cells
-     - one each of 1, 2, 3, 5, 8 and 15 sites
+     - one each of 1, 2 and 3 sites, two of 7 sites
    * - signoff routed
-     - kit DRC with no violation, LVS with 492 devices matched
+     - kit DRC with no violation, LVS with 580 devices matched
    * - flow time, 8 cores
-     - 59 s wall, 102 s CPU
+     - 120 s wall, 436 s CPU
 
 What the flow leaves out
 ------------------------

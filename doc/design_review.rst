@@ -9,8 +9,9 @@ rule values and from short OpenSTA, OpenROAD, Yosys and schematic-level
 ngspice runs made for the review, not from the cells of this library.
 
 The template, ``ibdual_inv_1``, ``ibdual_tap_1``, ``ibdual_maj3_1``,
-``ibdual_sv_1``, ``ibdual_fill_1``, ``ibdual_fill_2``, the routed test
-block and the kit and ibdual variants of the register slice are built so far.
+``ibdual_sv_1``, ``ibdual_dfrbpq_1``, ``ibdual_fill_1``, ``ibdual_fill_2``,
+the routed test block and the kit and ibdual variants of the register slice
+are built so far.
 The library's signoff checks run in CI (drc, abutment, lvs, pex, lef,
 original, logic, liberty, arcs, spec, faults, rebuilt and routed), and so do
 the slice's whole run on the ibdual variant and the kit variant's gatesim,
@@ -426,10 +427,11 @@ stands on the pending list under its own ``miss:`` row until the part lands.
        budget recounted on a run pinned to two cores.
      - ``.ci/run`` stage times pinned to two cores with the flip-flop
        characterised.
-     - The characteriser is built (``ibdual/flop.py``). On a stand-in netlist
-       made from the schematic, with four jobs, one corner of the flip-flop
-       took 335 s to 352 s of CPU. The pinned ``.ci/run`` waits for the
-       layout (``brief:cell:ibdual_dfrbpq_1``).
+     - Built in ``ibdual/flop.py``. ``make lib`` on the extracted netlists
+       of commit e08d9c9 characterised every cell at the three corners in
+       1752 s of CPU (29.2 core-minutes) with six jobs, the flip-flop
+       included. ``.ci/run`` prints the stage's time, and the closing note
+       of the issue gives it on a run pinned to two cores.
    * - DR27
      - A secant search for a 10% push-out leaves its bracket where clock-to-Q
        is flat, and removal has no push-out, so a push-out search returns
@@ -440,15 +442,14 @@ stands on the pending list under its own ``miss:`` row until the part lands.
        reset rail.
      - signoff's arcs check on the flip-flop's constraints, and a hand sweep
        of one removal point.
-     - Built in ``ibdual/search.py`` and ``ibdual/flop.py``. A hand sweep of
-       removal at the first grid point, on the stand-in netlist, moved its
-       boundary from -107 ps to -87 ps at the typical corner and from
-       -189 ps to -142 ps at the slow corner when the window after the last
-       edge grew from one reference delay to 1 ns or more, so the rail
-       test's window is 2 ns. At that point of both corners every
-       constraint's worst case passes at its value and fails 30% short of
-       it. signoff's arcs check waits for the layout
-       (``brief:cell:ibdual_dfrbpq_1``).
+     - Built in ``ibdual/search.py`` and ``ibdual/flop.py``, with the rail
+       test watching Q for 2 ns after the last edge, because a slave left
+       half written can resolve late. signoff's arcs check on commit 2db3c20
+       passed all 246 items, the flip-flop's setup, hold, recovery, removal
+       and pulse widths among them. ``python3 -m ibdual.handcheck`` sweeps
+       one removal point at the slow corner directly in ngspice and found
+       -228.8 ps against the Liberty's -228.3 ps (:doc:`dff`), and
+       ``tests/test_handcheck.py`` checks the sweep's crossing rules.
    * - DR28
      - After a lone edge on each clock, copies A and B hold the new word and
        copy C the old one, so only the A-B term of the MAJ3 decides, and a

@@ -10,6 +10,7 @@ them.
 
    template
    voters
+   dff
    block
    slice
    design_review

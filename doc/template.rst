@@ -431,9 +431,10 @@ has the path delays at the second slew and second load, and
 ``$setuphold``, ``$recrem`` and ``$width`` at the first constraint slew of
 both pins, all from the typical Liberty.
 
-The Makefile characterises only the cells that have a layout script, so the
-flip-flop joins the Liberty with its layout. On a stand-in netlist made from
-the schematic, ``python3 -m ibdual.char --jobs 4 --cells ibdual_dfrbpq_1``
+The Makefile characterises only the cells that have a layout script. On the
+extracted netlists of commit e08d9c9, ``make lib`` characterised every cell
+at the three corners in 1752 s of CPU with six jobs. On a stand-in netlist
+made from the schematic, before the layout existed, ``python3 -m ibdual.char --jobs 4 --cells ibdual_dfrbpq_1``
 took the CPU times below on a machine shared with other runs. The constraint
 searches take about 60% of it, the arc runs about 40% and leakage the rest.
 
