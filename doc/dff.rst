@@ -174,10 +174,16 @@ through contacts, Metal1, Via1 and Metal2.
      -
 
 The nearest redundant pair is 2.135 um apart, not exactly
-``redundant_node_space``: with the two pass gates held at exactly that
-distance the router did not finish. This stands on the pending list as
-``miss:dfrbpq_pair_not_exact``, and the spacing bench of the cell, which
-reads the same GDS, follows in the next step.
+``redundant_node_space``: with the two pass gates of this script held at
+exactly that distance its router did not finish. This stands on the pending
+list as ``miss:dfrbpq_pair_not_exact``. A second script (branch
+``dff-layout2``) places ``mx1`` and ``mx0`` left of one long ``dm``
+diffusion and ``mx2`` and ``mx3`` right of it, draws both pairs at exactly
+2.000 um and passes the drawn checks, but on its extracted netlist the
+characteriser's search for the RESET_B pulse width at the slowest slew of the
+slow corner stalls on a 1.6 ps bracket (``miss:dfrbpq_reset_width_search``),
+so it is not the cell's layout yet. The spacing bench of the cell, which
+reads the GDS, follows in the next step.
 
 Timing and area beside the kit's flip-flop
 ------------------------------------------
