@@ -19,6 +19,9 @@ TEMPLATE_ROWS = {
 # sizes that the kit fixes, not bounds
 EXACT = {"Cnt_a", "V1_a"}
 
+# areas in um2, which the length grid does not hold
+AREAS = {"M1_d", "Mn_d"}
+
 
 class RulesError(Exception):
     pass
@@ -112,7 +115,7 @@ def load(table=TABLE, pdk_root=None, deck=None):
             raise RulesError(f"{where}: unknown key, not in the kit's deck")
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise RulesError(f"{where}: not a number")
-        if not on_grid(value, grid):
+        if key not in AREAS and not on_grid(value, grid):
             raise RulesError(f"{where} = {value}: off the {grid} um grid")
         limit = deck_values[key]
         if key in EXACT and not math.isclose(value, limit):

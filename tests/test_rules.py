@@ -53,6 +53,15 @@ def test_off_grid_template_value_fails(tmp_path):
         rules.load(table_with(tmp_path, r"(\[template.nwell_edge\]\nvalue = )2.28", r"\g<1>2.282"))
 
 
+def test_area_row_off_the_length_grid_loads():
+    assert rules.load().Mn_d == 0.144
+
+
+def test_area_row_below_the_deck_fails(tmp_path):
+    with pytest.raises(RulesError, match="below the deck"):
+        rules.load(table_with(tmp_path, r"^Mn_d = .*$", "Mn_d = 0.143"))
+
+
 def test_exact_kit_size_above_the_deck_fails(tmp_path):
     with pytest.raises(RulesError, match="fixes"):
         rules.load(table_with(tmp_path, r"^Cnt_a = .*$", "Cnt_a = 0.17"))
