@@ -100,13 +100,6 @@ class Template:
     def metal(self, left, bottom, right, top):
         return self.box("Metal1", left, bottom, right, top)
 
-    def via1(self, x, y):
-        half = self.rules.nm("V1_a") // 2
-        return self.box("Via1", x - half, y - half, x + half, y + half)
-
-    def metal2(self, left, bottom, right, top):
-        return self.box("Metal2", left, bottom, right, top)
-
     # template frame
 
     def draw_frame(self):
